@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/etaclamp.toml
 
-.PHONY: all ctrl tables test check signoff frame sweep-diode clean
+.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings clean
 
 all: ctrl
 
@@ -12,6 +12,9 @@ ctrl:
 
 tables:
 	$(PYTHON) -m sizing --plots build/plots
+
+layout:
+	$(PYTHON) layout/etaclamp_core.py build/gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +33,9 @@ sweep-diode: ctrl
 	signoff sim $(CONFIG) ac_cd noise_cd --corner tt,ss,ff,sf,fs --at cd=0,1e-12,2e-12,3e-12,4e-12 > build/sweep_diode.log || true
 	{ echo "# Written by make sweep-diode from the schematic, $$(date -u +%F)"; grep -E '^(ac_cd|noise_cd) ' build/sweep_diode.log; } > doc/sweep_diode.txt
 	grep -q '^ac_cd ' doc/sweep_diode.txt
+
+crossings: ctrl
+	$(PYTHON) benches/crossings.py $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -41,12 +41,11 @@ end
 let follower_current_ma = @m.xtop.xfol.xn3.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
 print follower_margin_mv follower_current_ma
 
-* feedback gates at idle
-let gate_n_idle_ua = abs(@m.xtop.xcore.xlim.xmgnp.msky130_fd_pr__pfet_01v8[id])*1e6
-let gate_p_idle_ua = abs(@m.xtop.xcore.xlim.xmgpn.msky130_fd_pr__nfet_01v8[id])*1e6
+* limiter at rest
 let clamp_n_idle_ua = abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id])*1e6
 let clamp_p_idle_ua = abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id])*1e6
-print gate_n_idle_ua gate_p_idle_ua clamp_n_idle_ua clamp_p_idle_ua
+let clamp_gate_in_ff = (abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[cgs]))*1e15
+print clamp_n_idle_ua clamp_p_idle_ua clamp_gate_in_ff
 
 * charge gain: a test current into the input, read as the capacitance that the LNA
 * output answers with (Cf plus the loading that finite gain lets through)

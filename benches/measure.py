@@ -1,6 +1,7 @@
 """Measurements on ngspice wrdata tables for the EtaClampFrontend benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -70,6 +71,39 @@ def column(table, name):
     if not matches:
         raise MeasureError(f"column {name} missing (have {', '.join(table)})")
     return table[matches[0]]
+
+
+def read_values(path, names):
+    """The numbers printed as `name = value` in a log, for each of `names`.
+
+    Only the first word after the equals sign is read, as ngspice's measure lines
+    carry more after it. A name that is missing, or whose value is not a finite
+    number, or that is printed twice with different values, is an error.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S*)", text)
+        if not found:
+            raise MeasureError(f"{path}: no line {name} = ...")
+        numbers = set()
+        for word in found:
+            try:
+                number = float(word)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} = {word!r} is not a number") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{path}: {name} = {word} is not finite")
+            numbers.add(number)
+        if len(numbers) > 1:
+            raise MeasureError(f"{path}: {name} printed with different values {sorted(numbers)}")
+        values[name] = numbers.pop()
+    return values
 
 
 def _is_number(word):
@@ -170,17 +204,14 @@ def half_difference(plus, minus):
     return (plus - minus) / 2
 
 
-def settle_time(time, signal, frequency, start, tolerance_db=1.0, cycles=2):
-    """Seconds after `start` until the tone stays within `tolerance_db` of its final amplitude.
+def tone_windows(time, signal, frequency, start, cycles=2):
+    """Peak amplitude of the tone in each Hann window of `cycles` cycles after `start`.
 
-    A Hann window of `cycles` cycles slides from `start` to the end of the data in
-    quarter-cycle steps, and the last window gives the final amplitude. The result is
-    the centre of the first window from which every later window stays within the
-    tolerance, less `start`.
+    The windows slide from `start` to the end of the data in quarter-cycle steps.
+    Returns the window centres, as seconds after `start`, and the amplitudes.
     """
     time, signal = _waveform(time, signal)
     frequency = _positive(frequency, "frequency")
-    tolerance_db = _positive(tolerance_db, "tolerance_db")
     if int(cycles) != cycles or cycles < 1:
         raise MeasureError(f"cycles must be a whole number of at least 1, got {cycles}")
     if start < time[0] or start >= time[-1]:
@@ -202,15 +233,51 @@ def settle_time(time, signal, frequency, start, tolerance_db=1.0, cycles=2):
         abs(_iq(grid[k * quarter:k * quarter + width + 1], samples[k * quarter:k * quarter + width + 1], frequency))
         for k in range(windows)
     ])
-    final = amplitude[-1]
-    if final <= 0 or final < 1e-12 * np.max(np.abs(samples)):
-        raise MeasureError("final amplitude is zero")
+    centres = (np.arange(windows) * quarter + width / 2) * step
+    return centres, amplitude
 
+
+def _first_settled(centres, amplitude, final, tolerance_db):
     with np.errstate(divide="ignore"):
         departure = np.abs(20 * np.log10(amplitude / final))
     outside = np.nonzero(departure > tolerance_db)[0]
-    first = outside[-1] + 1 if outside.size else 0
-    return float(first * quarter * step + width * step / 2)
+    return outside[-1] + 1 if outside.size else 0
+
+
+def settle_time(time, signal, frequency, start, tolerance_db=1.0, cycles=2):
+    """Seconds after `start` until the tone stays within `tolerance_db` of its final amplitude.
+
+    A Hann window of `cycles` cycles slides from `start` to the end of the data in
+    quarter-cycle steps, and the last window gives the final amplitude. The result is
+    the centre of the first window from which every later window stays within the
+    tolerance, less `start`.
+    """
+    tolerance_db = _positive(tolerance_db, "tolerance_db")
+    centres, amplitude = tone_windows(time, signal, frequency, start, cycles)
+    final = amplitude[-1]
+    if final <= 0 or final < 1e-12 * np.max(np.abs(np.asarray(signal, dtype=float))):
+        raise MeasureError("final amplitude is zero")
+    return float(centres[_first_settled(centres, amplitude, final, tolerance_db)])
+
+
+def settle_time_to(time, signal, frequency, start, final, tolerance_db=1.0, cycles=2):
+    """Seconds after `start` until the tone stays within `tolerance_db` of `final`.
+
+    `final` is the settled peak amplitude, found apart from this record (the wake
+    bench takes it from the `.ac` gain), so a tone that is still drifting at the end
+    of the data is read against where it is going, not where it stopped. The windows
+    are those of settle_time. A tone still outside the tolerance in the last window
+    has not settled within the data, and the result is then infinite.
+    """
+    try:
+        final = float(final)
+    except (TypeError, ValueError):
+        raise MeasureError(f"final amplitude must be a number, got {final!r}") from None
+    final = _positive(final, "final amplitude")
+    tolerance_db = _positive(tolerance_db, "tolerance_db")
+    centres, amplitude = tone_windows(time, signal, frequency, start, cycles)
+    first = _first_settled(centres, amplitude, final, tolerance_db)
+    return float(centres[first]) if first < len(centres) else math.inf
 
 
 # Small signal

@@ -1,11 +1,9 @@
-* powerdown: supply current with enable low
+* powerdown: supply current and parked LNA levels with enable low
 .include fixture.inc
 
 .param pol=0 tpulse=100n rload=50
 
 vemf emf 0 0
-ven ena 0 0
+ven ena 0 dc {vdd} pwl(0 0 1 0)
 
-.tran 1n 2u
-.meas tran idd_avg avg i(vdd) from=1u to=2u
-.meas tran idd_ua param='-idd_avg*1e6'
+.include powerdown_measure.inc

@@ -7,39 +7,48 @@
 bemf emf 0 v = echo*((time > techo) && (time < techo + 100n) ? 1m*0.5*(1 - cos(2*pi*(time - techo)/100n))*sin(2*pi*40e6*(time - techo)) : 0)
 ven ena 0 {vdd}
 
+* times for the readout
+.csparam pulse_start_ns={tpulse*1e9}
+.csparam echo_start_ns={techo*1e9}
+
+.save v(in) v(load)
+.save @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+
 * Runs: pulse up and echo in phase, pulse up and echo inverted, the same with the
 * pulse down, and the echo alone with the pulser silent.
 .control
 set wr_singlescale
 set wr_vecnames
+echo "pulse_start_ns = $&pulse_start_ns"
+echo "echo_start_ns = $&echo_start_ns"
 alterparam pol = 1
 alterparam echo = 1
 reset
 tran 50p 810n 0 50p
-wrdata pulse1.txt v(in) v(load) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata pulse1.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
 destroy all
 alterparam pol = 1
 alterparam echo = -1
 reset
 tran 50p 810n 0 50p
-wrdata pulse2.txt v(in) v(load) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata pulse2.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
 destroy all
 alterparam pol = -1
 alterparam echo = 1
 reset
 tran 50p 810n 0 50p
-wrdata pulse3.txt v(in) v(load) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata pulse3.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
 destroy all
 alterparam pol = -1
 alterparam echo = -1
 reset
 tran 50p 810n 0 50p
-wrdata pulse4.txt v(in) v(load) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata pulse4.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
 destroy all
 alterparam pol = 0
 alterparam echo = 1
 reset
 tran 50p 810n 0 50p
-wrdata pulse5.txt v(in) v(load) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata pulse5.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
 destroy all
 .endc

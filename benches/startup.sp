@@ -1,80 +1,61 @@
-* etaclamp_bias start-up from three kinds of start
+* startup: etaclamp_bias from three kinds of start, against a reference bias
 .include ../spice/etaclamp_bias.spice
 .include ../spice/etaclamp_follower.spice
 
-* Each start drives a follower as the load on vbn
+.param tramp=1u ton_a=2u toff_c=4u ton_c=4.2u tstop=9.5u
+
+* One bias with its loads: the unit copy that is read, a follower on vbn, the ready
+* gate, and the wire loads that etaclamp_top estimates for these nets
+.subckt startup_bias in en en_n ready_b vdd d
+xenbuf in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xeninv in 0 0 vdd vdd en_n sky130_fd_sc_hd__inv_2
+xbias en en_n vbn vbp ready_b vdd 0 etaclamp_bias
+xload ready_b 0 0 vdd vdd ready sky130_fd_sc_hd__inv_1
+xm d vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfol fin fout vbn vbp en en_n vdd 0 etaclamp_follower
+rtop vdd fin 20k
+rbot fin 0 20k
+cdc fout load 1n
+rload load 0 50
+cw_en en 0 60f
+cw_en_n en_n 0 60f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 20f
+cw_ready_b ready_b 0 5f
+.ends startup_bias
 
 * Enable after the supply is up
-vdd_a vdd_a 0 pwl(0 0 1u {vdd})
-va a_a 0 pwl(0 0 2u 0 2.001u {vdd})
+vdd_a vdd_a 0 pwl(0 0 {tramp} {vdd})
+va a_a 0 pwl(0 0 {ton_a} 0 {ton_a + 1n} {vdd})
 ra a_a in_a 1k
-xenbuf_a in_a 0 0 vdd_a vdd_a en_a sky130_fd_sc_hd__buf_2
-xeninv_a in_a 0 0 vdd_a vdd_a en_n_a sky130_fd_sc_hd__inv_2
-xbias_a en_a en_n_a vbn_a vbp_a ready_b_a vdd_a 0 etaclamp_bias
-xload_a ready_b_a 0 0 vdd_a vdd_a ready_a sky130_fd_sc_hd__inv_1
-xm_a d_a vbn_a 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xa in_a en_a en_n_a ready_b_a vdd_a d_a startup_bias
 vm_a d_a 0 0.6
-xfol_a fin_a fout_a vbn_a vbp_a en_a en_n_a vdd_a 0 etaclamp_follower
-rtop_a vdd_a fin_a 20k
-rbot_a fin_a 0 20k
-cdc_a fout_a load_a 1n
-rload_a load_a 0 50
 
 * Supply ramp with enable already high
-vdd_b vdd_b 0 pwl(0 0 1u {vdd})
-vb a_b 0 pwl(0 0 1u {vdd})
+vdd_b vdd_b 0 pwl(0 0 {tramp} {vdd})
+vb a_b 0 pwl(0 0 {tramp} {vdd})
 rb a_b in_b 1k
-xenbuf_b in_b 0 0 vdd_b vdd_b en_b sky130_fd_sc_hd__buf_2
-xeninv_b in_b 0 0 vdd_b vdd_b en_n_b sky130_fd_sc_hd__inv_2
-xbias_b en_b en_n_b vbn_b vbp_b ready_b_b vdd_b 0 etaclamp_bias
-xload_b ready_b_b 0 0 vdd_b vdd_b ready_b sky130_fd_sc_hd__inv_1
-xm_b d_b vbn_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xb in_b en_b en_n_b ready_b_b vdd_b d_b startup_bias
 vm_b d_b 0 0.6
-xfol_b fin_b fout_b vbn_b vbp_b en_b en_n_b vdd_b 0 etaclamp_follower
-rtop_b vdd_b fin_b 20k
-rbot_b fin_b 0 20k
-cdc_b fout_b load_b 1n
-rload_b load_b 0 50
 
 * Enable toggled low for 200 ns, then high again
-vdd_c vdd_c 0 pwl(0 0 1u {vdd})
-vc a_c 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 4.2u 0 4.201u {vdd})
+vdd_c vdd_c 0 pwl(0 0 {tramp} {vdd})
+vc a_c 0 pwl(0 0 {ton_a} 0 {ton_a + 1n} {vdd} {toff_c} {vdd} {toff_c + 1n} 0 {ton_c} 0 {ton_c + 1n} {vdd})
 rc a_c in_c 1k
-xenbuf_c in_c 0 0 vdd_c vdd_c en_c sky130_fd_sc_hd__buf_2
-xeninv_c in_c 0 0 vdd_c vdd_c en_n_c sky130_fd_sc_hd__inv_2
-xbias_c en_c en_n_c vbn_c vbp_c ready_b_c vdd_c 0 etaclamp_bias
-xload_c ready_b_c 0 0 vdd_c vdd_c ready_c sky130_fd_sc_hd__inv_1
-xm_c d_c vbn_c 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc in_c en_c en_n_c ready_b_c vdd_c d_c startup_bias
 vm_c d_c 0 0.6
-xfol_c fin_c fout_c vbn_c vbp_c en_c en_n_c vdd_c 0 etaclamp_follower
-rtop_c vdd_c fin_c 20k
-rbot_c fin_c 0 20k
-cdc_c fout_c load_c 1n
-rload_c load_c 0 50
 
-.save i(vm_a) i(vm_b) i(vm_c) v(en_a) v(en_b) v(en_c) v(ready_b_a) v(ready_b_b) v(ready_b_c)
-.tran 1n 9.5u
+* Reference, on from the start and held near its operating point by .ic, so that its
+* current does not depend on the start-up branch
+vdd_ref vdd_ref 0 {vdd}
+vref a_ref 0 {vdd}
+rref a_ref in_ref 1k
+xref in_ref en_ref en_n_ref ready_b_ref vdd_ref d_ref startup_bias
+vm_ref d_ref 0 0.6
+.ic v(xref.vbn)=0.5 v(xref.vbp)={vdd - 0.6}
 
-* Each start must show its enable edge and its ready flag, or the run is void
-.meas tran enable_a when v(en_a)='vdd/2' rise=1
-.meas tran enable_b when v(en_b)='vdd/2' rise=1
-.meas tran disable_c when v(en_c)='vdd/2' fall=1
-.meas tran enable_c when v(en_c)='vdd/2' rise=2
-.meas tran ready_a when v(ready_b_a)='vdd/2' rise=1 from=2u
-.meas tran ready_b when v(ready_b_b)='vdd/2' rise=1
-.meas tran ready_c when v(ready_b_c)='vdd/2' rise=1 from=4.2u
+.save i(vm_a) i(vm_b) i(vm_c) i(vm_ref) v(en_a) v(en_b) v(en_c) v(ready_b_a) v(ready_b_b) v(ready_b_c)
+.tran 1n {tstop}
 
-* Readings 1 us after each enable edge (the ramped enable crosses vdd/2 at 0.5 us), averaged
-* over 50 ns because trapezoidal ringing alternates point by point
-.meas tran early_a avg i(vm_a) from=3u to=3.05u
-.meas tran early_b avg i(vm_b) from=1.5u to=1.55u
-.meas tran early_c avg i(vm_c) from=5.2u to=5.25u
-.meas tran settled_a avg i(vm_a) from=9u to=9.5u
-.meas tran settled_b avg i(vm_b) from=9u to=9.5u
-.meas tran settled_c avg i(vm_c) from=9u to=9.5u
-.meas tran ratio_a param='early_a/settled_a'
-.meas tran ratio_b param='early_b/settled_b'
-.meas tran ratio_c param='early_c/settled_c'
-.meas tran bias_ratio param='min(min(ratio_a, ratio_b), ratio_c)'
-
+.include startup_ratio.inc
 .end

@@ -90,10 +90,112 @@ the schematic, from ``signoff run signoff/etaclamp.toml``.
 Changes after the review
 ------------------------
 
-Three changes came out of simulation and have not had their own review. The clamps are
-standard-Vth devices rather than low-Vth ones, because low-Vth clamps leak tens of
-microamperes into the input at ff and fs, 85 C. The clamps are driven by a capacitive fast
-path from the input as well as by the feedback gates, because no gate acts within the first
-0.3 ns. The feedback gates take the LNA output through capacitors and are biased from
-reference diodes, because fixed threshold sums could not give a dead band at both 1.62 V
-and 1.98 V. ``design_notes.md`` has the failing cases behind each.
+Three changes came out of simulation in the first circuit: standard-Vth clamps, a
+capacitive fast path from the input to each clamp gate, and feedback gates that take the
+LNA output through capacitors. The review below showed that this limiter fails over the
+specification's ranges, and it was replaced by follower clamps armed from replica rests,
+with restore followers on the LNA output (``design_notes.md``, "The second limiter").
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then reviewed as built, with its shortest benches run at eleven
+crossings of the specification's ranges and a pulse with enable low. A second review of the
+plan added four cases. The limiter was redesigned after this review (``design_notes.md``,
+"The second limiter"), and the figures in the fix column are from the schematic of the new
+limiter, ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The fast path pumps each clamp gate past its rail and nanoamperes restore it, so at
+       sf, 1.62 V, 0 C both clamps carry 41 to 53 uA 600 ns after the pulse and the echo is
+       3.0 dB low.
+     - high
+     - The large clamps are followers whose gates rest on decoupled replica diodes, with no
+       fast path, so nothing is pumped. Echo error 0.39 dB at sf, 1.62 V, 0 C.
+     - Rows ``recovery_range``, ``clamp_low_range`` and ``clamp_high_range`` (sf and fs at
+       1.62 and 1.98 V, 0 and 85 C), ``clamp_n_released`` and ``clamp_p_released`` (at most
+       2 uA at every corner), ``recovery_mismatch``.
+   * - G2
+     - ``settle_ns`` takes its final gain from the end of a record that has not settled.
+     - high
+     - The final gain is the chain's ``.ac`` gain at 40 MHz from the same deck run.
+     - Row ``wake``; ``tests/test_measure.py`` and ``tests/test_posts.py`` read a tone that is
+       still drifting when the record ends.
+   * - G3
+     - The limiter stability row never turns the p clamp on, so it reads 180 degrees.
+     - high
+     - ``loop`` sets each restore follower conducting at 1 to 100 uA through the DC of its
+       probe source and fails a case where the follower carries under 80% of the hold
+       current or the loop never reaches unity.
+     - Row ``limiter_stability``.
+   * - G4
+     - The p clamp is switched by its fast-path capacitor, not by its feedback gate, and the
+       datasheet's gamma leaves out the fast path.
+     - medium
+     - Not fixed as asked. The fast path is gone, and the large clamps turn on by themselves
+       past a rail. Switching them from the LNA output as well was tried three times and
+       not kept (``design_notes.md``). ``C_LIM`` in the datasheet counts every capacitance
+       that the limiter puts on the input.
+     - Listed in ``signoff/pending`` as ``limiter_technique``.
+   * - G5
+     - With enable low, leakage beats the keeper, and the parked input sits at 1.89 V at ff,
+       1.98 V, 85 C.
+     - medium
+     - Parking switches on the LNA's inverter sources and standard-Vth power switches.
+       Parked offset 0.04 V at ff, 85 C.
+     - Row ``parked_levels`` at every corner.
+   * - G6
+     - A negative-first pulse soon after enable.
+     - none
+     - Checked, not a fault.
+     - Rows ``frame_clamp_low`` and ``frame_clamp_high``, both polarities.
+   * - G7
+     - Smaller bench faults: the start-up ratio divides by its own settled current, post
+       scripts repeat the decks' times, ``loop.py`` misses fatal errors and fixes the pad
+       parasitic, and the control-code measurements have no known answer.
+     - low
+     - Start-up divides by a forced reference bias checked against 5 to 20 uA; the post
+       scripts read the times that the decks print; ``loop.py`` fails on every ngspice
+       failure and reads ``kappa`` and the wire loads; the SNR definition is in the datasheet.
+     - ``tests/test_control_measures.py`` runs the SNR, output-impedance, power-down and
+       start-up measurements on circuits with known answers; ``tests/test_posts.py``.
+   * - G8
+     - With enable low the clamps are held off, and a pulse drives the input to -0.87 V and
+       vdd + 2.09 V.
+     - high
+     - The follower clamps stay armed while disabled. -0.30 V and vdd + 0.35 V at tt.
+     - Rows ``clamp_low_disabled`` and ``clamp_high_disabled`` (``pulse_off``).
+   * - P1
+     - The clamp that carries 43 mA at the end of the pulse releases late, and the opposite
+       clamp fires through a dead band of a few millivolts at the input.
+     - high
+     - The large clamps have no loop to release: each turns off as the input comes back
+       inside its rail, and the restore followers are too weak to fire anything.
+     - ``pulse`` prints ``clamp_firings_after_pulse`` (a clamp's current rising through 1 mA
+       after the pulse), rows ``clamp_n_released`` and ``clamp_p_released``.
+   * - P2
+     - With only a header switch the disabled LNA pulls its input far below the trip point.
+     - medium
+     - Already handled by the footer switch.
+     - Row ``parked_levels``.
+   * - P3
+     - The start-up ratio reads 1.0 for a bias that never starts.
+     - high
+     - Fixed as in G7.
+     - Row ``startup``; ``tests/test_control_measures.py`` has a dead start that reads 0.
+   * - P4
+     - A signed echo error lets a receiver that lost gain pass.
+     - medium
+     - Already handled: ``echo_error_db`` is the larger magnitude over both polarities. The
+       model's ``gain_error_db`` must be a magnitude too, and the model is not built yet.
+     - ``tests/test_posts.py`` (pulse cases in both orders); ``model`` in
+       ``signoff/pending``.

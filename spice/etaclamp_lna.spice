@@ -9,10 +9,19 @@ xmp out in psrc vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18 ad=26.1 as=29.
 * Wp 1.5 Wn puts the trip point near vdd/2
 
 * power switches
-xmfoot nsrc en vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.5
-* 21 mV at 2.9 mA, tt
-xmhead psrc en_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.3
-* 40 mV at 2.9 mA, tt
+* Standard-Vth at L 0.35 um, because low-Vth switches leak tens of microamperes into the
+* parked sources at ff, 85 C.
+xmfoot nsrc en vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 nf=15 ad=21.8 as=24.7 pd=4.4 ps=28.7
+* 30 mV at 2.9 mA, tt
+xmhead psrc en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=50 ad=72.5 as=75.4 pd=14.5 ps=45
+* gm 20 mS left at ss 1.62 V 0 C
+
+* parking switches
+* While disabled the switches' own leakage would charge psrc and nsrc and turn the inverter
+* halves on against the keeper (0.6 V off at 85 C), so both sources are parked beyond
+* their devices' gates.
+xmparkp psrc en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmparkn nsrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback
 xrf out in vss sky130_fd_pr__res_high_po w=0.35 l=140

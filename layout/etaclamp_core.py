@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+"""Layout of etaclamp_core in SKY130, drawn with gdstk from a few device functions."""
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+import gdstk
+
+# Device sizes are in um, as in the netlists. Places, boxes and gaps are whole nm on the 5 nm
+# grid, so that no sum of floats lands between grid points.
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "rpm": (86, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+LABEL_TYPE = 5
+GRID = 5
+
+MOS = {
+    "nfet_01v8": {"implant": "nsdm", "lvt": False, "well": False, "min_length": 150},
+    "nfet_01v8_lvt": {"implant": "nsdm", "lvt": True, "well": False, "min_length": 150},
+    "pfet_01v8": {"implant": "psdm", "lvt": False, "well": True, "min_length": 150},
+    "pfet_01v8_lvt": {"implant": "psdm", "lvt": True, "well": True, "min_length": 350},
+}
+
+# rules
+CONTACT = 170
+CONTACT_SPACE = 170
+MCON_SPACE = 190
+VIA1 = 150
+VIA1_SPACE = 170
+VIA3 = 200
+VIA3_SPACE = 200
+MIN_WIDTH = 420
+GATE_TO_CONTACT = 55
+DIFF_AROUND_CONTACT = 60
+ENDCAP = 130
+IMPLANT_AROUND = 125
+WELL_AROUND = 180
+LVTN_AROUND = 180
+NWELL_MIN_WIDTH = 840
+TAP_WIDTH = 290
+TAP_TO_DIFF = 340
+
+# layout choices
+GATE_LEVEL_START = 275
+GATE_LEVEL_PITCH = 510
+BUS_SPACE = 200
+RESISTOR_SLOT = (2000, 190)
+RESISTOR_SLOT_SPACE = 520
+RESISTOR_END = 2080
+RESISTOR_GAP = 500
+RPM_MIN_WIDTH = 1270
+
+
+def nm(value):
+    """um to nm, which must be on the grid."""
+    result = round(value * 1000)
+    if result % GRID:
+        raise ValueError(f"{value} um is off the {GRID} nm grid")
+    return result
+
+
+def half_up(shortfall):
+    """Half a shortfall, rounded up to the grid; zero if there is none."""
+    return -(-max(0, shortfall) // (2 * GRID)) * GRID
+
+
+@dataclasses.dataclass(frozen=True)
+class Box:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) // (2 * GRID) * GRID, (self.y0 + self.y1) // (2 * GRID) * GRID
+
+
+@dataclasses.dataclass
+class Placed:
+    """What a device function leaves for routing: pins by net, its extent and its diffusion."""
+
+    pins: dict
+    extent: tuple
+    diffusion: Box = None
+
+    def pin(self, net, layer=None):
+        return next(box for box in self.pins[net] if layer in (None, box.layer))
+
+
+def draw(cell, layer, x0, y0, x1, y1):
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"empty {layer} box")
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+    return Box(layer, x0, y0, x1, y1)
+
+
+def cuts(cell, layer, box, size, space, margin):
+    """A centred array of cuts of size (x, y) in box, at least margin (x, y) from its edges."""
+    (x0, y0, x1, y1), (width, height), (margin_x, margin_y) = box, size, margin
+    columns = (x1 - x0 - 2 * margin_x + space) // (width + space)
+    rows = (y1 - y0 - 2 * margin_y + space) // (height + space)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer} cut fits in {box}")
+    left = x0 + (x1 - x0 - columns * width - (columns - 1) * space) // (2 * GRID) * GRID
+    bottom = y0 + (y1 - y0 - rows * height - (rows - 1) * space) // (2 * GRID) * GRID
+    return [draw(cell, layer, left + column * (width + space), bottom + row * (height + space),
+                 left + column * (width + space) + width, bottom + row * (height + space) + height)
+            for column in range(columns) for row in range(rows)]
+
+
+def extent(boxes):
+    return (min(box.x0 for box in boxes), min(box.y0 for box in boxes),
+            max(box.x1 for box in boxes), max(box.y1 for box in boxes))
+
+
+def _diffusions(pattern, nets):
+    """The net of each diffusion beside a finger, turning fingers so that neighbours share one."""
+    for first in (2, 0):
+        side = nets[pattern[0]][first]
+        strips = [side]
+        for letter in pattern:
+            drain, _, source = nets[letter]
+            if side not in (drain, source):
+                break
+            side = source if side == drain else drain
+            strips.append(side)
+        else:
+            return strips
+    raise ValueError(f"neighbouring fingers in {pattern} share no source or drain")
+
+
+def mos_row(cell, model, width, length, pattern, nets, x=0, y=0, bus_width=400):
+    """A row of fingers of one width and length, with its diffusion's lower left at (x, y).
+
+    pattern has a letter a finger, e.g. "AAAA", or "ABBA" to interdigitate two devices, and nets
+    gives each letter's (drain, gate, source). Every source and drain strip runs down in metal 1
+    to its net's metal 2 bus below the row. Each device's gates join in their own bar above it,
+    in metal 1 and metal 2, the first device's lowest.
+    """
+    kind = MOS[model]
+    w, l = nm(width), nm(length)
+    if w < MIN_WIDTH or l < kind["min_length"]:
+        raise ValueError(f"a {model} finger of {width} x {length} um is under the minimum")
+    if not pattern or set(pattern) - set(nets):
+        raise ValueError(f"pattern {pattern!r} names a device that nets does not give")
+    strips = _diffusions(pattern, nets)
+    devices = list(dict.fromkeys(pattern))
+    pitch = l + 2 * GATE_TO_CONTACT + CONTACT
+    shapes, pins = [], {}
+
+    def put(layer, x0, y0, x1, y1):
+        shapes.append(draw(cell, layer, x + x0, y + y0, x + x1, y + y1))
+        return shapes[-1]
+
+    def put_cuts(layer, x0, y0, x1, y1, size, space, margin):
+        placed = cuts(cell, layer, (x + x0, y + y0, x + x1, y + y1), size, space, margin)
+        shapes.extend(placed)
+        return placed
+
+    # diffusion, implants and well
+    right = len(pattern) * pitch + CONTACT + 2 * DIFF_AROUND_CONTACT
+    diffusion = put("diff", 0, 0, right, w)
+    put(kind["implant"], -IMPLANT_AROUND, -IMPLANT_AROUND, right + IMPLANT_AROUND, w + IMPLANT_AROUND)
+    if kind["lvt"]:
+        put("lvtn", -LVTN_AROUND, -LVTN_AROUND, right + LVTN_AROUND, w + LVTN_AROUND)
+    if kind["well"]:
+        short = half_up(NWELL_MIN_WIDTH - w - 2 * WELL_AROUND)
+        put("nwell", -WELL_AROUND, -WELL_AROUND - short, right + WELL_AROUND, w + WELL_AROUND + short)
+
+    # source and drain buses
+    buses = {}
+    for index, net in enumerate(dict.fromkeys(strips)):
+        top = -BUS_SPACE - index * (bus_width + BUS_SPACE)
+        buses[net] = put("met2", DIFF_AROUND_CONTACT - 45, top - bus_width, right - DIFF_AROUND_CONTACT + 45, top)
+        pins.setdefault(net, []).append(buses[net])
+
+    # source and drain strips
+    for index, net in enumerate(strips):
+        left = DIFF_AROUND_CONTACT + index * pitch
+        contacts = put_cuts("licon", left, 0, left + CONTACT, w, (CONTACT, CONTACT), CONTACT_SPACE,
+                            (0, DIFF_AROUND_CONTACT))
+        low, high = contacts[0].y0 - y - 80, contacts[-1].y1 - y + 80
+        put("li", left, low, left + CONTACT, high)
+        mcons = put_cuts("mcon", left, low, left + CONTACT, high, (CONTACT, CONTACT), MCON_SPACE, (0, 0))
+        top = mcons[-1].y1 - y + 60
+        bus = buses[net]
+        put("met1", left - 45, bus.y0 - y, left + CONTACT + 45, top)
+        put_cuts("via1", left - 45, bus.y0 - y, left + CONTACT + 45, bus.y1 - y, (VIA1, VIA1), VIA1_SPACE, (55, 85))
+
+    # gates
+    gate_left = [DIFF_AROUND_CONTACT + CONTACT + GATE_TO_CONTACT + index * pitch for index in range(len(pattern))]
+    contact_left = [left + (l - CONTACT) // (2 * GRID) * GRID for left in gate_left]
+    for level, letter in enumerate(devices):
+        bottom = w + GATE_LEVEL_START + level * GATE_LEVEL_PITCH
+        mine = [index for index, finger in enumerate(pattern) if finger == letter]
+        first, last = contact_left[mine[0]], contact_left[mine[-1]] + CONTACT
+        for index in mine:
+            put("poly", gate_left[index], -ENDCAP, gate_left[index] + l, bottom)
+            put("licon", contact_left[index], bottom, contact_left[index] + CONTACT, bottom + CONTACT)
+            put("mcon", contact_left[index], bottom, contact_left[index] + CONTACT, bottom + CONTACT)
+        if letter == devices[-1]:
+            put("poly", min(gate_left[mine[0]], first - 80), bottom - 50,
+                max(gate_left[mine[-1]] + l, last + 80), bottom + CONTACT + 50)
+        else:
+            # Gates of the devices above pass between these, so each finger gets its own head,
+            # joined only to a neighbour of the same device.
+            heads = {}
+            for index in mine:
+                heads[index] = put("poly", min(gate_left[index], contact_left[index] - 50), bottom - 80,
+                                   max(gate_left[index] + l, contact_left[index] + CONTACT + 50),
+                                   bottom + CONTACT + 80)
+                if index - 1 in heads:
+                    put("poly", heads[index - 1].x1 - x, bottom - 80, heads[index].x0 - x, bottom + CONTACT + 80)
+        put("li", first - 80, bottom, last + 80, bottom + CONTACT)
+        bar = (first - 75, bottom - 45, last + 75, bottom + CONTACT + 45)
+        pins.setdefault(nets[letter][1], []).extend([put("met1", *bar), put("met2", *bar)])
+        put_cuts("via1", *bar, (VIA1, VIA1), VIA1_SPACE, (85, 55))
+    put("npc", min(contact_left) - 100, w + GATE_LEVEL_START - 100, max(contact_left) + CONTACT + 100,
+        w + GATE_LEVEL_START + (len(devices) - 1) * GATE_LEVEL_PITCH + CONTACT + 100)
+
+    return Placed(pins, extent(shapes), diffusion)
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """A contacted tap strip: p+ ("substrate") or n+ ("well", whose n-well the caller draws)."""
+    implant = {"substrate": "psdm", "well": "nsdm"}[kind]
+    draw(cell, "tap", x0, y0, x1, y1)
+    draw(cell, implant, x0 - IMPLANT_AROUND, y0 - IMPLANT_AROUND, x1 + IMPLANT_AROUND, y1 + IMPLANT_AROUND)
+    # A tap contact needs 0.12 um of tap on two opposite sides, so the cuts keep clear of the ends.
+    margin = (150, 60) if x1 - x0 >= y1 - y0 else (60, 150)
+    cuts(cell, "licon", (x0, y0, x1, y1), (CONTACT, CONTACT), CONTACT_SPACE, margin)
+    draw(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "mcon", (x0, y0, x1, y1), (CONTACT, CONTACT), MCON_SPACE, margin)
+    return draw(cell, "met1", x0, y0, x1, y1)
+
+
+def guard_ring(cell, kind, x0, y0, x1, y1, gap=300):
+    """A tap ring in metal 1 around the box (x0, y0, x1, y1), gap nm outside it.
+
+    kind is "substrate" for a p+ ring around NMOS, or "well" for an n+ ring whose n-well covers
+    everything inside it.
+    """
+    left, bottom, right, top = x0 - gap, y0 - gap, x1 + gap, y1 + gap
+    side = TAP_WIDTH
+    pieces = [
+        tap(cell, kind, left - side, bottom - side, right + side, bottom),
+        tap(cell, kind, left - side, top, right + side, top + side),
+        tap(cell, kind, left - side, bottom, left, top),
+        tap(cell, kind, right, bottom, right + side, top),
+    ]
+    if kind == "well":
+        draw(cell, "nwell", left - side - WELL_AROUND, bottom - side - WELL_AROUND,
+             right + side + WELL_AROUND, top + side + WELL_AROUND)
+    return Placed({"ring": pieces}, extent(pieces))
+
+
+def mim_cap(cell, width, length, x=0, y=0):
+    """A cap_mim_m3_1, its capm width along x and length along y from (x, y).
+
+    The bottom plate is metal 3 and the top plate metal 4, reached through via3 on the capm.
+    """
+    w, l = nm(width), nm(length)
+    if min(w, l) < 1000:
+        raise ValueError("a MIM capacitor is at least 1 um on each side")
+    draw(cell, "capm", x, y, x + w, y + l)
+    plate = draw(cell, "met3", x - 200, y - 200, x + w + 200, y + l + 200)
+    cuts(cell, "via3", (x, y, x + w, y + l), (VIA3, VIA3), VIA3_SPACE, (200, 200))
+    top = draw(cell, "met4", x + 100, y + 100, x + w - 100, y + l - 100)
+    # Metal 3 under the capm belongs to the top plate in extraction, so the bottom plate's pin
+    # is its rim.
+    rim = Box("met3", plate.x0, plate.y0, x, plate.y1)
+    return Placed({"top": [top], "bottom": [rim]}, (plate.x0, plate.y0, plate.x1, plate.y1))
+
+
+def poly_resistor(cell, width, length, x=0, y=0, segments=1):
+    """A res_high_po of width and total length, in straight segments along x from (x, y).
+
+    Segments stack upwards and join in metal 1 at alternate ends, which LVS reads as one
+    resistor. Each end carries a 2 um contact slot beyond the body.
+    """
+    w, total = nm(width), nm(length)
+    if total % (segments * GRID):
+        raise ValueError(f"{length} um does not split into {segments} segments on the grid")
+    l = total // segments
+    if w < 350 or l < 500:
+        raise ValueError("a res_high_po segment is at least 0.35 um wide and 0.5 um long")
+
+    # segments
+    ends = []
+    for index in range(segments):
+        bottom = y + index * (w + RESISTOR_GAP)
+        draw(cell, "polyres", x, bottom, x + l, bottom + w)
+        draw(cell, "poly", x - RESISTOR_END, bottom, x + l + RESISTOR_END, bottom + w)
+        pads = []
+        for start in (x - RESISTOR_SLOT[0], x + l):
+            cuts(cell, "licon", (start, bottom, start + RESISTOR_SLOT[0], bottom + w),
+                 RESISTOR_SLOT, RESISTOR_SLOT_SPACE, (0, 80))
+            pad = (start - 80, bottom, start + RESISTOR_SLOT[0] + 80, bottom + w)
+            draw(cell, "li", *pad)
+            cuts(cell, "mcon", pad, (CONTACT, CONTACT), MCON_SPACE, (0, 0))
+            pads.append(draw(cell, "met1", *pad))
+        ends.append(pads)
+
+    # series joins
+    for index in range(segments - 1):
+        side = 1 - index % 2
+        lower, upper = ends[index][side], ends[index + 1][side]
+        draw(cell, "met1", lower.x0, lower.y0, lower.x1, upper.y1)
+
+    # implant and markers
+    x0, y0 = x - RESISTOR_END, y
+    x1, y1 = x + l + RESISTOR_END, y + segments * w + (segments - 1) * RESISTOR_GAP
+    draw(cell, "npc", x0 - 95, y0 - 95, x1 + 95, y1 + 95)
+    draw(cell, "psdm", x0 - 110, y0 - 110, x1 + 110, y1 + 110)
+    grow = max(200, half_up(RPM_MIN_WIDTH - (y1 - y0)))
+    rpm = draw(cell, "rpm", x0 - 200, y0 - grow, x1 + 200, y1 + grow)
+    return Placed({"a": [ends[0][0]], "b": [ends[-1][segments % 2]]}, (rpm.x0, rpm.y0, rpm.x1, rpm.y1))
+
+
+def port_label(cell, name, box):
+    """A port's name on the label purpose of the metal under it, at the box's centre."""
+    number, _ = LAYERS[box.layer]
+    x, y = box.centre
+    cell.add(gdstk.Label(name, (x / 1000, y / 1000), layer=number, texttype=LABEL_TYPE))
+
+
+# test cells
+
+def body_tap(cell, kind, diffusion):
+    """A tap strip left of a device's diffusion, for its body."""
+    right = diffusion.x0 - TAP_TO_DIFF
+    strip = tap(cell, kind, right - TAP_WIDTH, diffusion.y0, right, max(diffusion.y1, diffusion.y0 + 600))
+    if kind == "well":
+        short = half_up(NWELL_MIN_WIDTH - (strip.y1 - strip.y0) - 2 * WELL_AROUND)
+        draw(cell, "nwell", strip.x0 - WELL_AROUND, strip.y0 - WELL_AROUND - short,
+             diffusion.x1 + WELL_AROUND, strip.y1 + WELL_AROUND + short)
+    return strip
+
+
+def label_pins(cell, placed):
+    for net, boxes in placed.pins.items():
+        port_label(cell, net, boxes[0])
+
+
+def mos_test(name, model, width, length, pattern, nets):
+    cell = gdstk.Cell(name)
+    row = mos_row(cell, model, width, length, pattern, nets)
+    label_pins(cell, row)
+    port_label(cell, "b", body_tap(cell, "well" if MOS[model]["well"] else "substrate", row.diffusion))
+    return cell
+
+
+def ring_test(name, model, kind):
+    cell = gdstk.Cell(name)
+    row = mos_row(cell, model, 1.0, 0.15, "AA", SINGLE)
+    label_pins(cell, row)
+    port_label(cell, "b", guard_ring(cell, kind, *row.extent).pin("ring"))
+    return cell
+
+
+def mim_test(name):
+    cell = gdstk.Cell(name)
+    label_pins(cell, mim_cap(cell, 10.0, 5.0))
+    return cell
+
+
+def resistor_test(name, length, segments):
+    cell = gdstk.Cell(name)
+    resistor = poly_resistor(cell, 0.35, length, segments=segments)
+    label_pins(cell, resistor)
+    x0, y0, x1, _ = resistor.extent
+    port_label(cell, "body", tap(cell, "substrate", x0, y0 - 1500, x1, y0 - 1500 + TAP_WIDTH))
+    return cell
+
+
+SINGLE = {"A": ("d", "g", "s")}
+PAIR = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
+
+CELLS = {
+    "test_nfet_01v8": lambda name: mos_test(name, "nfet_01v8", 1.0, 0.15, "AAAA", SINGLE),
+    "test_nfet_01v8_lvt": lambda name: mos_test(name, "nfet_01v8_lvt", 1.0, 0.5, "AAA", SINGLE),
+    "test_pfet_01v8": lambda name: mos_test(name, "pfet_01v8", 2.0, 0.15, "AA", SINGLE),
+    "test_pfet_01v8_lvt": lambda name: mos_test(name, "pfet_01v8_lvt", 1.0, 0.35, "AAAA", SINGLE),
+    "test_nfet_abba": lambda name: mos_test(name, "nfet_01v8_lvt", 1.0, 0.15, "ABBA", PAIR),
+    "test_pfet_abba": lambda name: mos_test(name, "pfet_01v8", 1.0, 0.5, "ABBAABBA", PAIR),
+    "test_ring_substrate": lambda name: ring_test(name, "nfet_01v8", "substrate"),
+    "test_ring_well": lambda name: ring_test(name, "pfet_01v8", "well"),
+    "test_mim": mim_test,
+    "test_res_high_po": lambda name: resistor_test(name, 20.0, 1),
+    "test_res_meander": lambda name: resistor_test(name, 40.0, 4),
+}
+
+
+def write(cell, folder):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = Path(folder) / f"{cell.name}.gds"
+    library.write_gds(path)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="folder for the GDS files, one a cell")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    args = parser.parse_args(argv)
+    unknown = set(args.cells) - set(CELLS)
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(sorted(unknown))}")
+    Path(args.folder).mkdir(parents=True, exist_ok=True)
+    for name in args.cells or CELLS:
+        print(write(CELLS[name](name), args.folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+"""Tests of benches/crossings.py on a saved output of signoff sim."""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import crossings  # noqa: E402
+from crossings import CrossingsError, Row  # noqa: E402
+
+SAMPLE = (ROOT / "tests" / "cases" / "crossings_sim_sf_1v62_0c_high.txt").read_text()
+CORNER = "sf_1v62_0c_high"
+
+ROWS = {
+    "gain": Row("ac.gain_db"),
+    "flatness": Row("ac.flatness_db"),
+    "gain_mismatch": Row("ac.gain_db", samples=100),
+    "clamp_low": Row("pulse.vin_min_v"),
+    "clamp_high": Row("pulse.vin_over_v"),
+    "recovery": Row("pulse.echo_error_db"),
+    "wake": Row("wake.settle_ns"),
+    "power": Row("wake.power_mw"),
+    "powerdown_current": Row("powerdown.idd_ua", stretch=True),
+    "lna_stability": Row("loop.lna_pm_deg"),
+    "limiter_stability": Row("loop.limiter_pm_deg"),
+    "startup": Row("startup.bias_ratio"),
+    "function": Row("frame.echo_gain_db"),
+}
+
+
+def parse(text, returncode=1):
+    return crossings.parse(text, returncode, CORNER, crossings.BENCHES, ROWS)
+
+
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    assert len(found) == 1, start
+    lines[found[0]:found[0] + 1] = [new] if new is not None else []
+    return "\n".join(lines) + "\n"
+
+
+# Known answers
+
+def test_sample_figures_and_judgements():
+    outcome = parse(SAMPLE)
+    assert outcome.failures == []
+    assert len(outcome.figures) == 75
+    assert outcome.figures["pulse.echo_error_db"] == "3.0371"
+    assert outcome.figures["pulse.clamp_n_600ns_ua"] == "53.059"
+    assert outcome.figures["powerdown.idd_ua (temp=85)"] == "0.58253"
+    assert outcome.figures["startup.enable_a"] == "2.0011e-06"
+    assert outcome.rows["recovery"][0] == "missed"
+    assert outcome.rows["clamp_low"] == ("met", "-0.3504 V (at least -0.5) at sf_1v62_0c_high")
+    assert len(outcome.rows) == 11
+    assert crossings.judge(outcome, ROWS) == {
+        "ac.gain_db": "met", "ac.flatness_db": "met", "pulse.vin_min_v": "met", "pulse.vin_over_v": "met",
+        "pulse.echo_error_db": "**MISSED**", "wake.settle_ns": "met", "wake.power_mw": "met", "powerdown.idd_ua": "met",
+        "loop.lna_pm_deg": "met", "loop.limiter_pm_deg": "met", "startup.bias_ratio": "met",
+    }
+
+
+def test_stretch_miss_is_not_binding():
+    text = SAMPLE.replace("row recovery, missed", "row recovery, met")
+    text = text.replace("row powerdown_current, met", "row powerdown_current, missed")
+    outcome = parse(text, returncode=0)
+    assert outcome.failures == []
+    assert crossings.judge(outcome, ROWS)["powerdown.idd_ua"] == "missed (stretch)"
+
+
+def test_failed_bench():
+    fault = "the post of bench pulse exited with 1: MeasureError; see build/crossings/sf_1v62_0c_high/spec/pulse/sf_1v62_0c_high/post.log"
+    text = replace_line(SAMPLE, "pulse sf_", f"pulse {CORNER}: {fault}")
+    for row in ("clamp_low", "clamp_high", "recovery"):
+        text = replace_line(text, f"row {row},", f"row {row}, not measured: 1 of 1 runs gave no value: at {CORNER}, {fault}")
+    outcome = parse(text)
+    assert ("pulse", fault) in outcome.failures
+    assert [bench for bench, _ in outcome.failures] == ["pulse"] * 4
+    assert not any(key.startswith("pulse.") for key in outcome.figures)
+
+
+def test_figure_without_value_fails():
+    outcome = parse(SAMPLE.replace("off_vin_min_v=-0.8619", "off_vin_min_v=none"))
+    assert outcome.failures == [("pulse_off", "off_vin_min_v has no value")]
+
+
+def test_exit_status_that_the_lines_do_not_explain():
+    outcome = parse(SAMPLE, returncode=0)
+    assert [bench for bench, _ in outcome.failures] == [""]
+    assert "exited with 0" in outcome.failures[0][1]
+
+
+# Garbled and missing lines
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: replace_line(text, "Not a sign-off.", None), "closing line"),
+    (lambda text: replace_line(text, "loop sf_", None), "no line for bench loop"),
+    (lambda text: replace_line(text, "row startup,", None), "no line for row startup"),
+    (lambda text: text.replace("vin_min_v=-0.3504", "vin_min_v=-0.35O4"), "is not a number"),
+    (lambda text: text.replace("lna_a0=36.688, ", "lna_a0 36.688, "), "is not NAME=VALUE"),
+    (lambda text: text.replace("row gain, met on", "row gain, passed on"), "unknown status"),
+    (lambda text: text.replace("row gain,", "row gain2,"), "not in the configuration"),
+    (lambda text: text.replace("wake sf_1v62_0c_high:", "wake ss:"), "not understood"),
+    (lambda text: text + "extra\n", "after the closing line"),
+    (lambda text: "", "closing line"),
+], ids=["no closing line", "no bench line", "no row line", "letter in a value", "no equals sign",
+        "unknown status", "unknown row", "other corner", "line after the end", "empty"])
+def test_garbled_output_fails(change, message):
+    with pytest.raises(CrossingsError, match=re.escape(message)):
+        parse(change(SAMPLE))
+
+
+# Document and configuration
+
+def test_document_marks_misses_and_failures():
+    good = parse(SAMPLE)
+    broken = crossings.Outcome(failures=[("", "signoff could not be started: No such file")])
+    chosen = [crossings.CROSSINGS[5], crossings.CROSSINGS[10]]
+    assert chosen[0].name == CORNER
+    text = crossings.document(chosen, [good, broken], ROWS, "2026-01-02")
+    lines = text.splitlines()
+    assert lines[0] == "Generated by `make crossings` from the schematic on 2026-01-02; do not edit."
+    echo = next(line for line in lines if line.startswith("| `pulse.echo_error_db`"))
+    assert echo == "| `pulse.echo_error_db` | recovery | 3.0371 **MISSED** | **FAILED** |"
+    assert "| `tt_1v98_85c_typical` | all | signoff could not be started: No such file |" in lines
+
+
+def test_config_has_every_crossing_and_pulse_off_once(tmp_path):
+    path = tmp_path / "crossings.toml"
+    crossings.write_config(path, crossings.CROSSINGS)
+    data = tomllib.loads(path.read_text())
+    assert data["include"] == "signoff/etaclamp.toml"
+    corners = {corner["name"]: corner for corner in data["corner"]}
+    assert len(corners) == 11
+    assert corners["sf_1v62_0c_high"] == {"name": "sf_1v62_0c_high", "process": "sf", "vdd": 1.62, "temp": 0, "res": "high", "cap": "high"}
+    assert corners["tt_1v98_85c_typical"] == {"name": "tt_1v98_85c_typical", "process": "tt", "vdd": 1.98, "temp": 85}
+    project = tomllib.loads((ROOT / "signoff" / "etaclamp.toml").read_text())
+    names = [bench["name"] for bench in data.get("bench", []) + project["bench"]]
+    assert names.count("pulse_off") == 1

@@ -86,6 +86,16 @@ The gain at tt falls by 3.3 dB for the first picofarad of pulser diode capacitan
 1.5 dB for the fourth (`doc/sweep_diode.txt`, from `make sweep-diode`), so a pulser with a
 larger pair than the 0.87 pF one simulated here loses gain and SNR accordingly.
 
+## SNR
+
+The SNR is the peak of the echo at the load over the rms noise at the load. The peak is
+|G(40 MHz)| times the 1 mV echo EMF, where G is the `.ac` gain from the EMF to the 50 ohm
+load. The noise is the output noise density from `.noise`, integrated from 10 to 120 MHz.
+This is how Table II of "A 100-V Withstanding Analog-Front-End for High-Resolution
+Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus), Section IV, states its SNR
+for the same 1 mV echo. At tt, for example, 5.39 dB of gain gives a peak of 1.86 mV, and
+against 96 uV rms of noise that is 25.7 dB.
+
 ## Waveforms
 
 ![One frame at tt](plots/frame_tt.png)

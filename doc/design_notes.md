@@ -13,7 +13,18 @@ the keeper alone sets the parked level.
 **Keeper current.** A keeper of two single 20 um long low-Vth devices draws 0.38 uA at ff,
 85 C (scratch op sweep). Two devices in series on each side bring it near 0.2 uA.
 
+**Parked levels at 85 C.** With enable low, the leakage of the low-Vth header and footer
+charged the inverter's sources, so the inverter halves turned on against the keeper and the
+parked input and output sat 0.6 V from the enabled operating point at tt, 85 C (`powerdown`
+run). Parking switches now pull `psrc` to vss and `nsrc` to vdd while disabled. With the
+low-Vth switches parked that way their leakage became 65 uA of power-down current at ff,
+85 C, so the header and footer are now standard-Vth devices at L 0.35 um: the parked offset
+is 0.04 V and the power-down current 6.0 uA at ff, 85 C, most of it the limiter's replica
+rests. The LNA `gm` at ss, 1.62 V, 0 C stays at 20 mS with a 500 um header.
+
 ## Limiter
+
+### The first limiter
 
 The limiter took most of the design time. Attempts were run as transients of the LNA and
 limiter with the transducer, pulser and coupling capacitor (scratch pulse runs, both pulse
@@ -80,6 +91,50 @@ polarities, an echo 600 ns after the pulse), first at tt and then at the five co
     98 uA with enable low (`powerdown` run at ff). The referenced gates removed the fight,
     and the power-down current is now 0.58 to 3.3 uA, most of it the limiter reference and
     clamp leakage. The stretch row of 1 uA is still missed at tt, ff and fs.
+
+### The second limiter
+
+Run at the crossings of the specification's ranges, the first limiter above missed
+`recovery` by up to 3 dB: the fast path drove each clamp gate past its rail, the junctions
+clipped it, and nanoamperes restored it, so both clamps still carried tens of microamperes
+600 ns after the pulse. It also left the input unclamped while disabled (-0.85 V and vdd +
+2.09 V at tt) and its p clamp was switched by the fast-path capacitor rather than its gate.
+The attempts below were scratch runs of a pulse deck (both polarities, enabled and
+disabled) on the schematic, at the corner named.
+
+1. **Resistive rests and inverter drivers.** Each clamp gate rested on its rail through
+   100 kohm, kept its fast path, and was driven by CMOS inverters on AC-coupled copies of
+   the LNA output. Drivers at L 0.15 um biased from references at L 0.5 um ran far above
+   their ratio through DIBL, so `gn` sat at 1.27 V with the n clamp on. With matched lengths
+   the fast path pumped the opposite gate on as the input came back from the first half
+   cycle: both clamps carried 33 mA against each other at the end of the pulse, and the LNA
+   output was still 0.35 to 0.42 V off 600 ns later (tt).
+2. **Dead-band inverters, fast path only while disabled.** Strong pull-ups with pull-downs
+   that hold each gate at its rail at idle, and the fast path switched in only while
+   disabled. The loop of LNA, inverter and clamp oscillated rail to rail at ss, with the
+   input swinging from 2.2 V to -0.5 V until 700 ns and 1.0 V above the supply during the
+   pulse.
+3. **The first limiter with resistive rests.** 100 kohm from each gate to its rail and no
+   disable switches moved the rests to the rails, so the fast path needed more swing:
+   the input reached vdd + 0.64 V at ss and vdd + 0.68 V at fs, 0 C, and the gates were
+   still 0.3 to 0.5 V off their rests at 600 ns.
+4. **Follower clamps, kept.** Each large clamp is now a source follower with its drain on
+   a rail and its source on the input. Its gate rests on a diode-connected copy of itself
+   (1/500 and 1/670 of its width) fed from a poly resistor and decoupled by 5 pF, so the
+   clamp turns on by itself as soon as the input passes a rail, with no loop delay, and it
+   does the same while disabled. Nothing is pumped: the rests move by under 5 mV through the
+   pulse. Two small low-Vth followers with 4.6 kohm of poly in series, gated by the LNA
+   output, take what current is left on the input afterwards. Over eleven corners and
+   crossings the input stayed within -0.38 V and vdd + 0.43 V (ss, 85 C), and the echo
+   error at sf, 1.62 V, 0 C fell from 3.04 dB to 0.39 dB.
+5. **Feedback inverters on the clamp rests.** To switch the large clamps from the LNA
+   output as well, skewed inverters on the LNA output pulled each rest to its rail while
+   its side was active. At ss the p-side inverter stayed on for 500 ns after the pulse,
+   because the relaxation current holds the LNA output 0.13 V low, within the inverter's
+   margin, and a fully driven follower pulls the input past the LNA's trip point, so the
+   loop becomes bang-bang. Not kept. The large clamps are therefore not switched by
+   feedback inverters, which the specification's technique asks for, and this stays open
+   in `signoff/pending` with attempts 1, 2 and 5 as its record.
 
 ## Follower
 
