@@ -14,7 +14,7 @@ tables:
 	$(PYTHON) -m sizing --plots build/plots
 
 layout:
-	$(PYTHON) layout/etaclamp_core.py build/gds
+	$(PYTHON) layout/etaclamp_core.py build/gds etaclamp_core
 
 test:
 	$(PYTHON) -m pytest -q tests

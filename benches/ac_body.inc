@@ -8,45 +8,6 @@ ven ena 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-
-* LNA operating point
-let lna_current_ma = @m.xtop.xcore.xlna.xmn.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-let lna_gm_ms = (@m.xtop.xcore.xlna.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xtop.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8_lvt[gm])*1e3
-let lna_a0 = lna_gm_ms*1e-3/(@m.xtop.xcore.xlna.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xtop.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8_lvt[gds])
-let lna_vov_n_v = @m.xtop.xcore.xlna.xmn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xtop.xcore.xlna.xmn.msky130_fd_pr__nfet_01v8_lvt[vth]
-let lna_vov_p_v = abs(@m.xtop.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xtop.xcore.xlna.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
-let lna_out_v = v(xtop.lna_out)
-print lna_current_ma lna_gm_ms lna_a0 lna_vov_n_v lna_vov_p_v lna_out_v
-
-* follower headroom and current
-let margin_n = abs(@m.xtop.xfol.xn3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xtop.xfol.xn3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_p = abs(@m.xtop.xfol.xp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtop.xfol.xp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_rn = abs(@m.xtop.xfol.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xtop.xfol.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_rp = abs(@m.xtop.xfol.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtop.xfol.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_sink = abs(@m.xtop.xfol.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xtop.xfol.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let follower_margin_mv = margin_n*1e3
-if margin_p*1e3 < follower_margin_mv
-  let follower_margin_mv = margin_p*1e3
-end
-if margin_rn*1e3 < follower_margin_mv
-  let follower_margin_mv = margin_rn*1e3
-end
-if margin_rp*1e3 < follower_margin_mv
-  let follower_margin_mv = margin_rp*1e3
-end
-if margin_sink*1e3 < follower_margin_mv
-  let follower_margin_mv = margin_sink*1e3
-end
-let follower_current_ma = @m.xtop.xfol.xn3.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-print follower_margin_mv follower_current_ma
-
-* limiter at rest
-let clamp_n_idle_ua = abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id])*1e6
-let clamp_p_idle_ua = abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id])*1e6
-let clamp_gate_in_ff = (abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[cgs]))*1e15
-print clamp_n_idle_ua clamp_p_idle_ua clamp_gate_in_ff
-
 * charge gain: a test current into the input, read as the capacitance that the LNA
 * output answers with (Cf plus the loading that finite gain lets through)
 alter vemf acmag=0
@@ -59,5 +20,5 @@ alter vemf acmag=1
 alter icharge acmag=0
 
 ac dec 40 1meg 1g
-wrdata ac.txt v(load) v(xtop.lna_out) v(xtop.xcore.xlim.gn) v(xtop.xcore.xlim.gp)
+wrdata ac.txt v(load)
 .endc

@@ -113,11 +113,13 @@ FIGURE = re.compile(r"(\w+)=(\S+)")
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?")
 
 
-def parse(text, returncode, corner, benches, rows):
+def parse(text, returncode, corner, benches, rows, own=""):
     """What signoff sim printed for one corner: the figures, the rows' judgements and the failures.
 
     Every line must be understood, every bench must have printed a line, and every row
-    on these benches that runs without samples must have been judged.
+    on these benches that runs without samples must have been judged. Settings printed
+    after the corner that equal `own` (the crossing's own supply and temperature, as
+    "temp=T vdd=V") are dropped from the figures' names.
     """
     bench_line = re.compile(rf"({'|'.join(map(re.escape, benches))}) {re.escape(corner)}((?: [\w.]+=\S+)*): (.*)")
     row_line = re.compile(r"row ([\w.+-]+), ([^:]+): (.*)")
@@ -130,6 +132,7 @@ def parse(text, returncode, corner, benches, rows):
             raise CrossingsError(f"line {number} after the closing line: {line!r}")
         if found := bench_line.fullmatch(line):
             bench, changes, summary = found[1], found[2].strip(), found[3]
+            changes = " ".join(piece for piece in changes.split() if piece not in own.split())
             ran.add(bench)
             read_summary(outcome, bench, changes, summary, number)
         elif found := row_line.fullmatch(line):
@@ -162,6 +165,9 @@ def parse(text, returncode, corner, benches, rows):
 
 
 def read_summary(outcome, bench, changes, summary, number):
+    # signoff sim shortens a long line to its first figures and "and N more"; the rows on
+    # the figures it leaves out are still judged on their own lines.
+    summary = re.sub(r" and \d+ more$", "", summary)
     pieces = summary.split(", ")
     if not FIGURE.fullmatch(pieces[0]):
         outcome.failures.append((bench, summary))
@@ -182,6 +188,11 @@ def read_summary(outcome, bench, changes, summary, number):
 
 
 # Runs
+
+def own_settings(crossing):
+    """The settings that signoff sim prints for a run at the crossing's own supply and temperature."""
+    return f"temp={float(crossing.temp):.1f} vdd={crossing.vdd:g}"
+
 
 def simulate(config, crossing):
     # The crossing's own supply and temperature replace every row's sweep, so each bench
@@ -275,7 +286,7 @@ def main():
             outcomes.append(Outcome(failures=[("", f"signoff could not be started: {output}")]))
             continue
         try:
-            outcomes.append(parse(output, returncode, crossing.name, BENCHES, rows))
+            outcomes.append(parse(output, returncode, crossing.name, BENCHES, rows, own_settings(crossing)))
         except CrossingsError as error:
             outcomes.append(Outcome(failures=[("", f"output not understood ({error}); see build/crossings/{crossing.name}.log")]))
 

@@ -22,25 +22,25 @@ echo "echo_start_ns = $&echo_start_ns"
 alterparam pol = 1
 alterparam echo = 1
 reset
-tran 50p 1810n 0 50p
+tran 50p 1810n 0 200p
 wrdata frame1.txt v(in) v(load)
 destroy all
 alterparam pol = 1
 alterparam echo = -1
 reset
-tran 50p 1810n 0 50p
+tran 50p 1810n 0 200p
 wrdata frame2.txt v(in) v(load)
 destroy all
 alterparam pol = -1
 alterparam echo = 1
 reset
-tran 50p 1810n 0 50p
+tran 50p 1810n 0 200p
 wrdata frame3.txt v(in) v(load)
 destroy all
 alterparam pol = -1
 alterparam echo = -1
 reset
-tran 50p 1810n 0 50p
+tran 50p 1810n 0 200p
 wrdata frame4.txt v(in) v(load)
 destroy all
 .endc

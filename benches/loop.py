@@ -30,7 +30,7 @@ SIDES = {"n": ("xmfn", "ihold in 0", 1), "p": ("xmfp", "ihold 0 in", -1)}
 
 
 def coupling_parameters(text):
-    """The .param line of the surroundings that sets kappa and chv."""
+    """The .param line of the bench environment that sets kappa and chv."""
     found = [line.strip() for line in text.splitlines()
              if re.match(r"(?i)\s*\.param\b", line) and re.search(r"\bkappa\s*=", line) and re.search(r"\bchv\s*=", line)]
     if len(found) != 1:
@@ -66,7 +66,7 @@ def wire_loads(text):
 
 SURROUNDINGS = f"""
 .include "{FIXTURE}"
-{coupling_parameters((ROOT / "benches" / "surroundings.inc").read_text())}
+{coupling_parameters((ROOT / "benches" / "environment.inc").read_text())}
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 venable ena 0 {{vdd}}

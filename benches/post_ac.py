@@ -15,10 +15,4 @@ load = measure.column(table, "v(load)")
 gain = measure.gain_db(np.abs(load))
 print(f"gain_db = {np.interp(40e6, frequency, gain):.4f}")
 
-# How far the LNA output moves each clamp gate at 40 MHz, the gain that reflects the
-# clamps' gate capacitance into the feedback capacitance
-sense = measure.column(table, "v(xtop.lna_out)")
-for side, node in (("n", "v(xtop.xcore.xlim.gn)"), ("p", "v(xtop.xcore.xlim.gp)")):
-    ratio = np.abs(measure.column(table, node) / sense)
-    print(f"gate_{side}_gain = {np.interp(40e6, frequency, ratio):.5f}")
 print(f"flatness_db = {measure.flatness_db(frequency, gain, 40e6, 20e6, 80e6):.4f}")

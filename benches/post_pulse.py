@@ -1,4 +1,4 @@
-"""Input excursion, echo error, clamp firings and clamp currents of the pulse runs."""
+"""Input excursion, echo error and LNA output offset of the pulse runs."""
 
 import os
 import sys
@@ -12,9 +12,6 @@ import measure  # noqa: E402
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 CYCLE, STEP = 25e-9, 50e-12
-FIRING_A, SETTLE = 1e-3, 5e-9
-CLAMP_N = "@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id]"
-CLAMP_P = "@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]"
 
 times = measure.read_values(FOLDER / "run.log", ("pulse_start_ns", "echo_start_ns"))
 PULSE, ECHO = times["pulse_start_ns"] * 1e-9, times["echo_start_ns"] * 1e-9
@@ -22,14 +19,7 @@ PULSE, ECHO = times["pulse_start_ns"] * 1e-9, times["echo_start_ns"] * 1e-9
 
 def load(run):
     table = measure.read_table(FOLDER / f"pulse{run}.txt")
-    return {name: measure.column(table, name).real for name in ("time", "v(in)", "v(load)", CLAMP_N, CLAMP_P)}
-
-
-def firings(time, current):
-    """Times a clamp's current rises through 1 mA once the pulse and the diodes' release are over."""
-    after = time > PULSE + CYCLE + SETTLE
-    above = np.abs(current[after]) > FIRING_A
-    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+    return {name: measure.column(table, name).real for name in ("time", "v(in)", "v(load)", "v(xtop.lna_out)")}
 
 
 runs = {run: load(run) for run in range(1, 6)}
@@ -51,17 +41,15 @@ for plus, minus in ((1, 2), (3, 4)):
     grid, echo = measure.inverted_pair(runs[plus]["time"], runs[plus]["v(load)"], runs[minus]["time"], runs[minus]["v(load)"], STEP)
     errors.append(abs(measure.gain_db(abs(measure.tone(grid, echo, 40e6, ECHO, ECHO + 4 * CYCLE)) / reference)))
 
-clamp_firings = sum(firings(runs[run]["time"], runs[run][name]) for run in pulsed for name in (CLAMP_N, CLAMP_P))
-
-# clamp currents as the echo starts, as magnitudes because the sign follows the pulse
-held = {}
-for side, name in (("n", CLAMP_N), ("p", CLAMP_P)):
-    held[side] = [abs(float(measure.resample(runs[run]["time"], runs[run][name], [ECHO])[0])) for run in pulsed]
+# LNA output at the echo start against its level just before the pulse
+offsets = []
+for run in pulsed:
+    wave = runs[run]
+    before, at_echo = measure.resample(wave["time"], wave["v(xtop.lna_out)"], [PULSE - CYCLE / 5, ECHO])
+    offsets.append(abs(at_echo - before))
 
 print(f"vin_min_v = {measure.worst(lowest, 'min'):.4f}")
 print(f"vin_over_v = {measure.worst(highest, 'max') - VDD:.4f}")
 print(f"echo_error_db = {measure.worst(errors, 'max'):.4f}")
 print(f"echo_silent_mv = {reference * 1e3:.4f}")
-print(f"clamp_firings_after_pulse = {clamp_firings}")
-print(f"clamp_n_600ns_ua = {measure.worst(held['n'], 'max') * 1e6:.4f}")
-print(f"clamp_p_600ns_ua = {measure.worst(held['p'], 'max') * 1e6:.4f}")
+print(f"lna_offset_600ns_mv = {measure.worst(offsets, 'max') * 1e3:.2f}")

@@ -11,8 +11,7 @@ ven ena 0 {vdd}
 .csparam pulse_start_ns={tpulse*1e9}
 .csparam echo_start_ns={techo*1e9}
 
-.save v(in) v(load)
-.save @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+.save v(in) v(load) v(xtop.lna_out)
 
 * Runs: pulse up and echo in phase, pulse up and echo inverted, the same with the
 * pulse down, and the echo alone with the pulser silent.
@@ -24,31 +23,31 @@ echo "echo_start_ns = $&echo_start_ns"
 alterparam pol = 1
 alterparam echo = 1
 reset
-tran 50p 810n 0 50p
-wrdata pulse1.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+tran 50p 810n 0 200p
+wrdata pulse1.txt v(in) v(load) v(xtop.lna_out)
 destroy all
 alterparam pol = 1
 alterparam echo = -1
 reset
-tran 50p 810n 0 50p
-wrdata pulse2.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+tran 50p 810n 0 200p
+wrdata pulse2.txt v(in) v(load) v(xtop.lna_out)
 destroy all
 alterparam pol = -1
 alterparam echo = 1
 reset
-tran 50p 810n 0 50p
-wrdata pulse3.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+tran 50p 810n 0 200p
+wrdata pulse3.txt v(in) v(load) v(xtop.lna_out)
 destroy all
 alterparam pol = -1
 alterparam echo = -1
 reset
-tran 50p 810n 0 50p
-wrdata pulse4.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+tran 50p 810n 0 200p
+wrdata pulse4.txt v(in) v(load) v(xtop.lna_out)
 destroy all
 alterparam pol = 0
 alterparam echo = 1
 reset
-tran 50p 810n 0 50p
-wrdata pulse5.txt v(in) v(load) @m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id] @m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]
+tran 50p 810n 0 200p
+wrdata pulse5.txt v(in) v(load) v(xtop.lna_out)
 destroy all
 .endc

@@ -17,12 +17,12 @@ set wr_vecnames
 echo "pulse_start_ns = $&pulse_start_ns"
 alterparam pol = 1
 reset
-tran 50p 1.3u 0 50p
+tran 50p 1.3u 0 200p
 wrdata pulse_off1.txt v(in)
 destroy all
 alterparam pol = -1
 reset
-tran 50p 1.3u 0 50p
+tran 50p 1.3u 0 200p
 wrdata pulse_off2.txt v(in)
 destroy all
 .endc

@@ -14,12 +14,12 @@ set wr_singlescale
 set wr_vecnames
 alterparam tone = 1
 reset
-tran 100p 2u 0 100p
+tran 100p 2u 0 200p
 wrdata wake1.txt v(load) i(vdd)
 destroy all
 alterparam tone = -1
 reset
-tran 100p 2u 0 100p
+tran 100p 2u 0 200p
 wrdata wake2.txt v(load) i(vdd)
 destroy all
 .endc

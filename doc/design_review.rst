@@ -42,13 +42,13 @@ the schematic, from ``signoff run signoff/etaclamp.toml``.
    * - F4
      - The LNA's own ``Cgd`` and the clamps' reflected ``Cgd`` move the effective ``Cf``.
      - medium
-     - ``Cf`` is a 53 fF MIM plus the inverter ``Cgd``. The charge-gain capacitance
-       (``Cf`` plus the loading that finite gain lets through) is 229 to 292 fF over the
-       corners. Holding both clamp gates at AC ground lowers the gain by 5.2 to 5.7 dB,
-       outside the 0.5 dB asked for. Most of that is not ``Cf``: with the gates grounded
-       the fast-path capacitors become about 7 pF of input load. Open.
-     - ``ac`` prints ``cf_eff_ff``; ``loop`` prints ``gates_grounded_delta_db``. Listed in
-       ``signoff/pending`` as ``review_F4``.
+     - ``Cf`` is a 53 fF MIM plus the inverter ``Cgd``. With the follower clamps of the
+       second limiter, each clamp gate sits on 5 pF of decoupling, so the LNA output moves it
+       by 0.0004 to 0.0007 of its own swing at 40 MHz, and the reflected part of the clamps'
+       0.8 pF of gate-to-input capacitance is under 1 fF against 205 to 258 fF of
+       charge-gain capacitance. Closed.
+     - ``ac`` prints ``cf_eff_ff``, ``gate_n_gain``, ``gate_p_gain`` (at 40 MHz) and
+       ``clamp_gate_in_ff`` at every corner.
    * - F5
      - The limiter loop of three inversions oscillates while it holds, and the opposite
        clamp fires when the pulse ends.
@@ -199,3 +199,54 @@ limiter, ``signoff sim`` at the corner named.
        model's ``gain_error_db`` must be a magnitude too, and the model is not built yet.
      - ``tests/test_posts.py`` (pulse cases in both orders); ``model`` in
        ``signoff/pending``.
+
+Review of the second limiter
+----------------------------
+
+The second limiter was reviewed in the same way, against the specification and the
+changed circuit, with short schematic runs (``pulse``, ``pulse_off``, ``loop``, ``ac`` and
+``powerdown`` at ss, ff and tt, a limiter-alone input-capacitance run, and a copy of
+``pulse`` that saves the clamp terminals). Four faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The large clamps are not switched by feedback inverters on the LNA output. At ss the
+       LNA output swings rail to rail in the pulse while the clamp gates move by under
+       0.1 V. A follower clamp does not invert, so one more inverter in its loop makes the
+       feedback positive.
+     - high
+     - Not fixed. Common-source clamps switched by inverters were tried three times
+       (``design_notes.md``) and pumped, rang or latched.
+     - ``limiter_technique`` in ``signoff/pending``.
+   * - R2
+     - The conducting clamp carries 43 mA with 1.94 to 2.37 V from drain to source and
+       0.3 to 0.43 V of forward body bias, outside the 1.8 V devices' model range of 1.95 V
+       and near their worst hot-carrier bias, for about 10 ns a pulse.
+     - medium
+     - Not fixed. A cascode on each clamp's drain (scratch run) brought each device under
+       1.95 V but let the input reach vdd + 0.51 V at ss, 85 C.
+     - ``review_clamp_vds`` in ``signoff/pending``.
+   * - R3
+     - The replica rests draw 5.6 uA with enable low at ff, 85 C, against the 1 uA stretch
+       row.
+     - medium
+     - Not fixed. Each halving of the rest current moves the clamp levels about 30 mV
+       out, and the p side has 73 mV left at ss, 85 C.
+     - Stretch row ``powerdown_current``.
+   * - R4
+     - The release rows read clamps that are fully off after the pulse, so the current left
+       on the input is not seen. It holds the LNA output 0.13 V off at the echo at ss.
+     - low
+     - ``pulse`` also prints ``lna_offset_600ns_mv``, the LNA output at the echo start
+       against its level before the pulse. The restore followers were widened and their
+       series poly cut to 2.1 kohm, so that ``loop`` finds every hold current from 1 to
+       100 uA with its follower conducting at every corner.
+     - ``pulse`` (``lna_offset_600ns_mv``), row ``limiter_stability``.

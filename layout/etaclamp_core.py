@@ -50,6 +50,8 @@ CONTACT_SPACE = 170
 MCON_SPACE = 190
 VIA1 = 150
 VIA1_SPACE = 170
+VIA2 = 200
+VIA2_SPACE = 200
 VIA3 = 200
 VIA3_SPACE = 200
 MIN_WIDTH = 420
@@ -350,6 +352,306 @@ def port_label(cell, name, box):
     cell.add(gdstk.Label(name, (x / 1000, y / 1000), layer=number, texttype=LABEL_TYPE))
 
 
+# wiring
+
+METALS = ["met1", "met2", "met3", "met4"]
+VIAS = {
+    "met2": ("via1", VIA1, VIA1_SPACE, 85),
+    "met3": ("via2", VIA2, VIA2_SPACE, 100),
+    "met4": ("via3", VIA3, VIA3_SPACE, 100),
+}
+PAD = 400
+
+
+def stack(cell, box, low, high):
+    """Metal on every level from low to high over box, with the cuts between."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for upper in levels[1:]:
+        name, size, space, margin = VIAS[upper]
+        cuts(cell, name, box, (size, size), space, (margin, margin))
+    for layer in levels:
+        draw(cell, layer, *box)
+
+
+def wire(cell, layer, x0, y0, x1, y1, pins=()):
+    """A wire, with a via stack where it crosses each pin on another metal."""
+    line = draw(cell, layer, x0, y0, x1, y1)
+    for pin in pins:
+        box = [max(x0, pin.x0), max(y0, pin.y0), min(x1, pin.x1), min(y1, pin.y1)]
+        if box[2] <= box[0] or box[3] <= box[1]:
+            raise ValueError(f"a {layer} wire at {x0, y0} misses its {pin.layer} pin at {pin.x0, pin.y0}")
+        if pin.layer == layer:
+            continue
+        for low, high in ((0, 2), (1, 3)):
+            short = half_up(PAD - (box[high] - box[low]))
+            box[low], box[high] = box[low] - short, box[high] + short
+        stack(cell, tuple(box), *sorted((pin.layer, layer), key=METALS.index))
+    return line
+
+
+def jumper(cell, x, pins, width=PAD):
+    """A vertical metal 3 wire from x joining pins."""
+    return wire(cell, "met3", x, min(pin.y0 for pin in pins), x + width, max(pin.y1 for pin in pins), pins)
+
+
+def bus(unit, net):
+    return unit.pins[net][0]
+
+
+def bar(unit, net):
+    return unit.pins[net][-1]
+
+
+# core
+
+ROW_GAP = 1000
+TRUNK = 800
+LANE_PITCH = 800
+RAIL = 3000
+CAP_OFFSET = 66300
+
+
+def inverter_half(cell, model, length, group, keeper_width, nets, keepers, x, y):
+    """Three groups of inverter fingers with the two keeper devices between them, on one centre."""
+    units = []
+    for index in range(5):
+        if index % 2:
+            offset = (10000 - nm(keeper_width)) // (2 * GRID) * GRID
+            unit = mos_row(cell, model, keeper_width, 20.0, "A", {"A": keepers[index // 2]}, x, y + offset)
+        else:
+            unit = mos_row(cell, model, 10.0, length, "A" * group, {"A": nets}, x, y)
+        units.append(unit)
+        x = unit.diffusion.x1 + ROW_GAP
+    return units
+
+
+def side_stub(cell, pin, length):
+    """A metal 2 stub that carries a bus out to the right of its row."""
+    return draw(cell, "met2", pin.x1 - PAD, pin.y0, pin.x1 + length, pin.y0 + PAD)
+
+
+def lna(cell, x, y, lanes):
+    """The inverter with its switches, keeper, feedback and restore followers, and the pins that leave it."""
+    pins = {}
+    vdd_reach, vss_reach = lanes["vdd"].x1, lanes["vss"].x1
+
+    # switches under the inverter
+    pins["vss_taps"] = [tap(cell, "substrate", x, y, vss_reach, y + TAP_WIDTH)]
+    row = y + 1800
+    foot = mos_row(cell, "nfet_01v8", 10.0, 0.35, "A" * 15, {"A": ("nsrc", "en", "vss")}, x, row)
+    park_p = mos_row(cell, "nfet_01v8", 1.0, 0.15, "A", {"A": ("psrc", "en_n", "vss")},
+                     foot.diffusion.x1 + ROW_GAP, row)
+    kn_trunk = draw(cell, "met2", x, row + 10900, x + 40000, row + 10900 + PAD)
+    nsrc_trunk = draw(cell, "met2", x, row + 11500, lanes["nsrc"].x1, row + 11500 + TRUNK)
+
+    # inverter NMOS and keeper
+    row += 13800
+    n_units = inverter_half(cell, "nfet_01v8_lvt", 0.5, 4, 0.42, ("out", "in", "nsrc"),
+                            (("out", "out", "kn"), ("kn", "out", "vss")), x, row)
+    follower_n = mos_row(cell, "nfet_01v8_lvt", 4.0, 0.15, "AA", {"A": ("vdd", "out", "fn")},
+                         n_units[-1].diffusion.x1 + ROW_GAP, row)
+
+    # channel: tap, feedback and restore resistors, trunks
+    channel = row + 10900
+    pins["vss_taps"].append(tap(cell, "substrate", x, channel, vss_reach, channel + TAP_WIDTH))
+    low = channel + 1000
+    feedback = poly_resistor(cell, 0.35, 123.0, x + 2200, low, segments=4)
+    restore_p = poly_resistor(cell, 0.35, 2.0, feedback.extent[2] + 3120, low)
+    restore_n = poly_resistor(cell, 0.35, 2.0, restore_p.extent[2] + 3120, low)
+    cap_x = x + CAP_OFFSET
+    in_trunk = draw(cell, "met2", lanes["in"].x0, low + 3200, cap_x - 1500, low + 3200 + TRUNK)
+    out_trunk = draw(cell, "met2", x, low + 5000, cap_x - 800, low + 5000 + TRUNK)
+    well_tap = tap(cell, "well", x, low + 6200, vdd_reach, low + 6200 + TAP_WIDTH)
+
+    # inverter PMOS and keeper
+    row = low + 7900
+    p_units = inverter_half(cell, "pfet_01v8_lvt", 0.5, 6, 0.84, ("out", "in", "psrc"),
+                            (("out", "out", "kp"), ("kp", "out", "vdd")), x, row)
+    follower_p = mos_row(cell, "pfet_01v8_lvt", 8.0, 0.35, "AA", {"A": ("vss", "out", "fp")},
+                         p_units[-1].diffusion.x1 + ROW_GAP, row)
+    kp_trunk = draw(cell, "met2", x, row + 10900, x + 45000, row + 10900 + PAD)
+    psrc_trunk = draw(cell, "met2", x, row + 11500, lanes["psrc"].x1, row + 11500 + TRUNK)
+
+    # switches over the inverter
+    row += 13800
+    head = mos_row(cell, "pfet_01v8", 10.0, 0.35, "A" * 50, {"A": ("psrc", "en_n", "vdd")}, x, row)
+    park_n = mos_row(cell, "pfet_01v8", 1.0, 0.15, "A", {"A": ("nsrc", "en", "vdd")},
+                     head.diffusion.x1 + ROW_GAP, row)
+    top_tap = tap(cell, "well", x, row + 10900, vdd_reach, row + 10900 + TAP_WIDTH)
+    draw(cell, "nwell", x - 2 * WELL_AROUND, well_tap.y0 - WELL_AROUND, vdd_reach + WELL_AROUND,
+         top_tap.y1 + WELL_AROUND)
+    pins["vdd_taps"] = [well_tap, top_tap]
+
+    # switch wiring
+    for offset in (500, 5000):
+        jumper(cell, foot.diffusion.x0 + offset, [bus(foot, "vss"), pins["vss_taps"][0]])
+    for offset in (2500, 7500):
+        jumper(cell, foot.diffusion.x0 + offset, [bus(foot, "nsrc"), nsrc_trunk])
+    jumper(cell, park_p.diffusion.x0 + 160, [bus(park_p, "vss"), pins["vss_taps"][0]])
+    for offset in (400, 10500, 20500, 30500):
+        jumper(cell, head.diffusion.x0 + offset, [bus(head, "psrc"), psrc_trunk])
+    for offset in (1500, 11500, 21500, 29500):
+        jumper(cell, head.diffusion.x0 + offset, [bus(head, "vdd"), top_tap])
+    jumper(cell, park_n.diffusion.x0 + 160, [bus(park_n, "vdd"), top_tap])
+
+    # inverter and keeper wiring
+    for units, source, source_trunk, keeper, keeper_trunk, rail, rail_tap in (
+            (n_units, "nsrc", nsrc_trunk, "kn", kn_trunk, "vss", pins["vss_taps"][1]),
+            (p_units, "psrc", psrc_trunk, "kp", kp_trunk, "vdd", well_tap)):
+        for unit in units[::2]:
+            left = unit.diffusion.x0
+            jumper(cell, left + 400, [bus(unit, source), source_trunk])
+            jumper(cell, left + 1500, [bus(unit, "out"), out_trunk])
+            jumper(cell, left + 2600, [bar(unit, "in"), in_trunk])
+        first, second = units[1], units[3]
+        centre = bar(first, "out").centre[0] - PAD // 2
+        jumper(cell, centre, [bus(first, "out"), bar(first, "out"), out_trunk])
+        jumper(cell, bar(second, "out").centre[0] - PAD // 2, [bar(second, "out"), out_trunk])
+        jumper(cell, first.diffusion.x0 + 2000, [bus(first, keeper), keeper_trunk])
+        jumper(cell, second.diffusion.x0 + 2000, [bus(second, keeper), keeper_trunk])
+        jumper(cell, second.diffusion.x0 + 5000, [bus(second, rail), rail_tap])
+
+    # feedback and restore wiring
+    # The feedback resistor's output end shares the first NMOS group's output jumper, which
+    # crosses the same pad.
+    jumper(cell, n_units[0].diffusion.x0 + 1500, [feedback.pin("a"), out_trunk])
+    jumper(cell, feedback.pin("b").x0 + 100, [feedback.pin("b"), in_trunk])
+    for resistor in (restore_p, restore_n):
+        jumper(cell, resistor.pin("a").x0 + 100, [resistor.pin("a"), in_trunk])
+    # The n follower's gate takes the last PMOS group's output jumper, which lands on the same trunk.
+    jumper(cell, p_units[4].diffusion.x0 + 1500, [bar(follower_n, "out"), out_trunk])
+    jumper(cell, bar(follower_p, "out").centre[0] - PAD // 2, [bar(follower_p, "out"), out_trunk])
+    fn_stub = side_stub(cell, bus(follower_n, "fn"), 1500)
+    fn_jog = wire(cell, "met2", restore_n.pin("b").x0, low - 25, fn_stub.x1, low + 375, [restore_n.pin("b")])
+    jumper(cell, fn_stub.x1 - PAD, [fn_stub, fn_jog])
+    fp_stub = side_stub(cell, bus(follower_p, "fp"), 1500)
+    fp_jog = draw(cell, "met2", restore_p.pin("b").x0, low + 1500, fp_stub.x1, low + 1500 + PAD)
+    # The fp drop keeps clear of the second keeper's output jumper, which crosses this row.
+    jumper(cell, restore_p.pin("b").x0 + 930, [restore_p.pin("b"), fp_jog])
+    jumper(cell, fp_stub.x1 - PAD, [fp_stub, fp_jog])
+    if fp_stub.x1 + 300 > in_trunk.x1 - PAD:
+        raise ValueError("the feedback capacitor's input via is too close to the fp jumper")
+
+    # feedback capacitor, its bottom plate on the output
+    feedback_cap = mim_cap(cell, 5.0, 5.0, cap_x, low + 3100)
+    top_plate = feedback_cap.pin("top")
+    stack(cell, (in_trunk.x1 - PAD, in_trunk.y0, in_trunk.x1, in_trunk.y1), "met2", "met4")
+    draw(cell, "met4", in_trunk.x1 - PAD, in_trunk.y0, top_plate.x0 + 2000, in_trunk.y1)
+    wire(cell, "met3", out_trunk.x1 - PAD, out_trunk.y0, feedback_cap.pin("bottom").x1, out_trunk.y1,
+         [out_trunk])
+
+    pins.update(
+        in_trunk=in_trunk, out_trunk=out_trunk, nsrc_trunk=nsrc_trunk, psrc_trunk=psrc_trunk,
+        en=[bar(foot, "en"), bar(park_n, "en")], en_n=[bar(head, "en_n"), bar(park_p, "en_n")],
+        nsrc=bus(park_n, "nsrc"), psrc=bus(park_p, "psrc"),
+        vdd=[bus(head, "vdd"), bus(follower_n, "vdd")], vss=[bus(follower_p, "vss")])
+    return pins
+
+
+def clamp(cell, kind, x, y):
+    """A follower clamp in its guard ring, with its replica diode over the middle of the fingers."""
+    model = {"n": "nfet_01v8", "p": "pfet_01v8"}[kind]
+    gate, rail, body = {"n": ("gn", "vdd", "vss"), "p": ("gp", "vss", "vdd")}[kind]
+    fingers, replica_width = {"n": (30, 0.6), "p": (100, 1.5)}[kind]
+    # The input takes the inner diffusions, so its junction is the smaller one.
+    array = mos_row(cell, model, 10.0, 0.15, "A" * fingers, {"A": ("in", gate, rail)}, x, y, bus_width=1000)
+    middle = (array.diffusion.x0 + array.diffusion.x1) // (2 * GRID) * GRID
+    replica = mos_row(cell, model, replica_width, 0.15, "A", {"A": (gate, gate, body)},
+                      middle - 360, y + 12100)
+    bounds = [Box("", *array.extent), Box("", *replica.extent)]
+    ring = guard_ring(cell, {"n": "substrate", "p": "well"}[kind], *extent(bounds)).pins["ring"]
+    jumper(cell, middle - PAD // 2, [bar(array, gate), bus(replica, gate), bar(replica, gate)])
+    source = bus(replica, body)
+    tie = draw(cell, "met2", source.x0 - 1500, source.y0, source.x1, source.y1)
+    jumper(cell, tie.x0, [tie, ring[1]])
+    return {"in": bus(array, "in"), "rail": bus(array, rail), "gate": bar(array, gate), "ring": ring}
+
+
+def core(name):
+    cell = gdstk.Cell(name)
+    left = 3000
+
+    # lanes, left to right after the feedback capacitor
+    lanes = {"in": Box("met3", 0, 0, 1000, 0)}
+    start = left + CAP_OFFSET + 5000 + 1400
+    for index, net in enumerate(("en", "en_n", "nsrc", "psrc")):
+        lanes[net] = Box("met3", start + index * LANE_PITCH, 0, start + index * LANE_PITCH + PAD, 0)
+    lanes["vdd"] = Box("met3", start + 4 * LANE_PITCH, 0, start + 4 * LANE_PITCH + RAIL, 0)
+    lanes["vss"] = Box("met3", lanes["vdd"].x1 + PAD, 0, lanes["vdd"].x1 + PAD + RAIL, 0)
+    column = lanes["vss"].x1 + 1500
+    on_lane = {net: [] for net in lanes}
+
+    def out_to(net, pin, height=PAD):
+        """A metal 2 stub from the right end of pin to its lane."""
+        on_lane[net].append(draw(cell, "met2", pin.x1 - PAD, pin.y0, lanes[net].x1, pin.y0 + height))
+
+    def in_to_lane(pin):
+        on_lane["in"].append(draw(cell, "met2", lanes["in"].x0, pin.y0, pin.x0 + PAD, pin.y1))
+
+    def ring_to(net, ring):
+        side = ring[3]
+        middle = side.centre[1]
+        on_lane[net].append(wire(cell, "met2", side.x0, middle, lanes[net].x1, middle + PAD, [side]))
+
+    # n clamp
+    n_clamp = clamp(cell, "n", left, 3000)
+    in_to_lane(n_clamp["in"])
+    out_to("vdd", n_clamp["rail"], 1000)
+    ring_to("vss", n_clamp["ring"])
+
+    # n clamp rest: 476 um of poly under its 5 pF decoupling
+    gn = n_clamp["gate"]
+    cap_n = mim_cap(cell, 50.0, 50.0, column, 200)
+    rest_n = poly_resistor(cell, 0.35, 476.0, column + 3000, gn.y0 + 25 - 13 * 850, segments=14)
+    wire(cell, "met2", gn.x1 - PAD, gn.y0, rest_n.pin("b").x1, gn.y0 + PAD, [rest_n.pin("b")])
+    wire(cell, "met2", lanes["vdd"].x0, rest_n.pin("a").y0 - 25, rest_n.pin("a").x1, rest_n.pin("a").y0 + 375,
+         [rest_n.pin("a")])
+    stack(cell, (start - 2200, gn.y0, start - 1500, gn.y0 + PAD), "met2", "met4")
+    draw(cell, "met4", start - 2200, gn.y0, cap_n.pin("top").x0 + 2000, gn.y0 + PAD)
+    draw(cell, "met3", lanes["vss"].x0, 25000, cap_n.pin("bottom").x1, 27000)
+
+    # LNA
+    pins = lna(cell, left, 22000, lanes)
+    on_lane["in"].append(pins["in_trunk"])
+    on_lane["nsrc"].append(pins["nsrc_trunk"])
+    on_lane["psrc"].append(pins["psrc_trunk"])
+    on_lane["vdd"].extend(pins["vdd_taps"])
+    on_lane["vss"].extend(pins["vss_taps"])
+    for net in ("en", "en_n", "vdd", "vss"):
+        for pin in pins[net]:
+            out_to(net, pin)
+    for net in ("nsrc", "psrc"):
+        out_to(net, pins[net])
+
+    # p clamp
+    p_clamp = clamp(cell, "p", left, 92300)
+    in_to_lane(p_clamp["in"])
+    out_to("vss", p_clamp["rail"], 1000)
+    ring_to("vdd", p_clamp["ring"])
+
+    # p clamp rest, its plate reached from above
+    gp = p_clamp["gate"]
+    cap_p = mim_cap(cell, 50.0, 50.0, column, 51800)
+    rest_p = poly_resistor(cell, 0.35, 476.0, column + 3000, 87600, segments=14)
+    plate_tap = column + 10000
+    gp_line = draw(cell, "met2", gp.x1 - PAD, gp.y0, plate_tap + PAD, gp.y0 + PAD)
+    wire(cell, "met2", rest_p.pin("b").x0, rest_p.pin("b").y0, rest_p.pin("b").x0 + PAD, gp_line.y1,
+         [rest_p.pin("b")])
+    wire(cell, "met3", plate_tap, cap_p.extent[3] - 200, plate_tap + PAD, gp_line.y1, [gp_line])
+    on_lane["vss"].append(wire(cell, "met2", lanes["vss"].x0, rest_p.pin("a").y0 - 25, rest_p.pin("a").x1,
+                               rest_p.pin("a").y0 + 375, [rest_p.pin("a")]))
+    stack(cell, (lanes["vdd"].x0, 75000, lanes["vdd"].x1, 75000 + PAD), "met3", "met4")
+    draw(cell, "met4", lanes["vdd"].x0, 75000, cap_p.pin("top").x0 + 2000, 75000 + PAD)
+
+    # lanes
+    for net, joined in on_lane.items():
+        lane = jumper(cell, lanes[net].x0, joined, lanes[net].x1 - lanes[net].x0)
+        if net not in ("nsrc", "psrc"):
+            port_label(cell, net, lane)
+    port_label(cell, "lna_out", pins["out_trunk"])
+    return cell
+
+
 # test cells
 
 def body_tap(cell, kind, diffusion):
@@ -403,6 +705,7 @@ SINGLE = {"A": ("d", "g", "s")}
 PAIR = {"A": ("da", "ga", "s"), "B": ("db", "gb", "s")}
 
 CELLS = {
+    "etaclamp_core": core,
     "test_nfet_01v8": lambda name: mos_test(name, "nfet_01v8", 1.0, 0.15, "AAAA", SINGLE),
     "test_nfet_01v8_lvt": lambda name: mos_test(name, "nfet_01v8_lvt", 1.0, 0.5, "AAA", SINGLE),
     "test_pfet_01v8": lambda name: mos_test(name, "pfet_01v8", 2.0, 0.15, "AA", SINGLE),

@@ -36,7 +36,7 @@ class Clamp:
 # The limiter's clamps: standard-Vth, because the low-Vth ones leak into the input when hot
 CLAMPS = {
     "n": Clamp("nfet_01v8", 0.15),
-    "p": Clamp("pfet_01v8", 0.17),
+    "p": Clamp("pfet_01v8", 0.15),
 }
 
 

@@ -13,13 +13,13 @@ xmcp vss gp in vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=148 as=145 pd
 * 43 mA at vdd + 0.45 V (ss, 85 C), off at rest by the input's distance below vdd
 
 * replica rests
-xrn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=540
+xrn vdd gn vss sky130_fd_pr__res_high_po_0p35 l=476
 * 1.8 to 2.6 uA
 xmrn gn gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 * 1/500 of xmcn, so xmcn carries about 1 mA with the input at vss
 xccn gn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF, holds gn within 50 mV while xmcn's gate charge moves in the pulse
-xrp gp vss vss sky130_fd_pr__res_high_po w=0.35 l=540
+xrp gp vss vss sky130_fd_pr__res_high_po_0p35 l=476
 xmrp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * 1/670 of xmcp
 xccp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -28,10 +28,12 @@ xccp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * The LNA output drives one small follower to each rail, so a current left on the input after
 * the pulse is taken with the output near its operating point. Their dead band is their
 * threshold, and the series poly sets the loop's transconductance.
-xmfn vdd sense fn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrfn fn in vss sky130_fd_pr__res_high_po w=0.35 l=5
-* 4.6 kohm
-xmfp vss sense fp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrfp fp in vss sky130_fd_pr__res_high_po w=0.35 l=5
+xmfn vdd sense fn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* saturated at 100 uA behind xrfn, limiter loop margin 61 deg or more
+xrfn fn in vss sky130_fd_pr__res_high_po_0p35 l=2
+* 2.1 kohm
+xmfp vss sense fp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+* twice xmfn for the PMOS, body on vdd to keep it off at rest at ff, 85 C
+xrfp fp in vss sky130_fd_pr__res_high_po_0p35 l=2
 
 .ends etaclamp_limiter

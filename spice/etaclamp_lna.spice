@@ -24,10 +24,11 @@ xmparkp psrc en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmparkn nsrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback
-xrf out in vss sky130_fd_pr__res_high_po w=0.35 l=140
-* 130 kohm, low corner near 10 MHz with Cf
-xcf out in sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 53 fF, the inverter Cgd makes up the rest of Cf
+xrf out in vss sky130_fd_pr__res_high_po_0p35 l=123
+* 130 kohm in the 0.35 um model that extraction uses, low corner near 10 MHz with Cf
+xcf in out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 53 fF, the inverter Cgd makes up the rest of Cf. Top plate on the input, so the bottom plate's
+* parasitic loads the output instead
 
 * keeper
 * Two long devices in series on each side keep the keeper under 0.2 uA at ff 85 C,

@@ -141,3 +141,22 @@ def test_config_has_every_crossing_and_pulse_off_once(tmp_path):
     project = tomllib.loads((ROOT / "signoff" / "etaclamp.toml").read_text())
     names = [bench["name"] for bench in data.get("bench", []) + project["bench"]]
     assert names.count("pulse_off") == 1
+
+
+def test_own_settings_leave_the_names():
+    text = SAMPLE.replace(f"{CORNER}:", f"{CORNER} temp=0.0 vdd=1.62:")
+    outcome = crossings.parse(text, 1, CORNER, crossings.BENCHES, ROWS, "temp=0.0 vdd=1.62")
+    assert outcome.figures == parse(SAMPLE).figures
+    other = crossings.parse(text, 1, CORNER, crossings.BENCHES, ROWS, "temp=85.0 vdd=1.62")
+    assert "ac.gain_db (temp=0.0)" in other.figures and "ac.gain_db" not in other.figures
+
+
+def test_own_settings_of_a_crossing():
+    crossing = next(crossing for crossing in crossings.CROSSINGS if crossing.name == "ff_1v98_0c_low")
+    assert crossings.own_settings(crossing) == "temp=0.0 vdd=1.98"
+
+
+def test_shortened_line_keeps_its_figures():
+    line = next(line for line in SAMPLE.splitlines() if line.startswith("startup "))
+    text = SAMPLE.replace(line, line + " and 4 more")
+    assert parse(text).figures == parse(SAMPLE).figures

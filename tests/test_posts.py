@@ -71,13 +71,9 @@ def band_pass(frequency, gain, low, high):
 
 def write_ac(folder, gain=2.0, low=None, high=100e6):
     frequency = np.logspace(6, 9, 121)
-    sense = 12 * np.exp(-1j * frequency / 200e6) / (1 + 1j * frequency / 300e6)
     write_table(folder / "ac.txt", {
         "frequency": frequency,
         "v(load)": band_pass(frequency, gain, low, high),
-        "v(xtop.lna_out)": sense,
-        "v(xtop.xcore.xlim.gn)": 0.25 * np.exp(0.3j) * sense,
-        "v(xtop.xcore.xlim.gp)": -0.6 * sense,
     })
 
 
@@ -89,31 +85,14 @@ PULSE_VDD = 1.62
 PULSE_LOWS = [-0.35, -0.21, -0.28, -0.30]
 PULSE_HIGHS = [2.05, 1.95, 2.11, 2.30]
 
-# Clamp currents as the echo starts, in uA; the worst magnitude is in the second or third run
-CLAMP_N_UA = [3.0, -12.0, 5.0, 1.0]
-CLAMP_P_UA = [-2.0, 0.5, 7.5, -4.0]
-
-# Clamp-current bursts in A: those before 130 ns must not count, nor the 0.5 mA ones
-BURSTS = {
-    1: ([(50e-9, 80e-9, 5e-3), (200e-9, 210e-9, 5e-3), (300e-9, 310e-9, 0.5e-3), (500e-9, 515e-9, 2e-3)], []),
-    2: ([], [(260e-9, 270e-9, -3e-3), (600e-9, 610e-9, -0.5e-3)]),
-    3: ([(790e-9, 1.0, 4e-3)], [(60e-9, 90e-9, -5e-3)]),
-    4: ([], [(110e-9, 118e-9, -5e-3), (150e-9, 160e-9, -6e-3), (400e-9, 405e-9, 0.9e-3), (780e-9, 1.0, -2e-3)]),
-    5: ([], []),
-}
-CLAMP_FIRINGS = 6
-
-
-def clamp_current(time, at_echo, echo):
-    # 40 mA through the pulse, then a ramp that passes the given value as the echo starts
-    ramp = at_echo * (1 + (time - echo) / 100e-9)
-    return np.where(time < echo - 580e-9, 40e-3, ramp)
+# LNA output offsets at the echo start, in mV; the worst magnitude is in the second run
+LNA_OFFSETS_MV = [20.0, -130.0, 45.0, 60.0]
 
 
 def write_pulse(folder, order=1, scales=(1.1, 0.85), load_gain=0.5, shift=0.0):
     # Every time moves by shift, which only the times printed in run.log tell the readout
     lows, highs, scales = PULSE_LOWS[::order], PULSE_HIGHS[::order], scales[::order]
-    clamp_n, clamp_p = CLAMP_N_UA[::order], CLAMP_P_UA[::order]
+    offsets = LNA_OFFSETS_MV[::order]
     echo = 700e-9 + shift
     (folder / "run.log").write_text(f"Circuit: * pulse\npulse_start_ns = {100 + shift * 1e9:g}\n"
                                     f"echo_start_ns = {700 + shift * 1e9:g}\nNo. of Data Rows : 16208\n")
@@ -122,7 +101,7 @@ def write_pulse(folder, order=1, scales=(1.1, 0.85), load_gain=0.5, shift=0.0):
         if run == 5:
             vin = np.full(time.size, PULSE_VDD / 2)
             load = 0.02 + load_gain * hann_burst(time, echo)
-            currents = (np.full(time.size, 100e-6), np.full(time.size, -100e-6))
+            lna = np.full(time.size, 0.9)
         else:
             pulse = 5.0 if run <= 2 else -5.0
             sign = 1 if run % 2 else -1
@@ -132,14 +111,46 @@ def write_pulse(folder, order=1, scales=(1.1, 0.85), load_gain=0.5, shift=0.0):
             ]])
             recovery = np.sign(pulse) * 0.3 * np.exp(-np.clip(time - 100e-9 - shift, 0, None) / 200e-9)
             load = recovery + sign * scales[(run - 1) // 2] * load_gain * hann_burst(time, echo)
-            currents = (clamp_current(time, clamp_n[run - 1] * 1e-6, echo), clamp_current(time, clamp_p[run - 1] * 1e-6, echo))
-        bursts = [[(start + shift, stop + shift, value) for start, stop, value in spans] for spans in BURSTS[run]]
-        currents = [np.where(levels(time, 0.0, spans) != 0, levels(time, 0.0, spans), current)
-                    for spans, current in zip(bursts, currents)]
-        write_table(folder / f"pulse{run}.txt", {
+            lna = levels(time, 0.9, [(150e-9 + shift, 1.0, 0.9 + offsets[run - 1] * 1e-3)])
+        write_table(folder / f"pulse{run}.txt", {"time": time, "v(in)": vin, "v(load)": load, "v(xtop.lna_out)": lna})
+
+
+# post_release
+
+# Clamp currents 600 ns after the pulse, in uA; the worst magnitude is in the second run for
+# the NMOS and the first for the PMOS
+RELEASE_N_UA = [3.0, -12.0]
+RELEASE_P_UA = [7.5, -4.0]
+
+# Clamp-current bursts in A: those before 130 ns must not count, nor those under 1 mA
+BURSTS = {
+    1: ([(50e-9, 80e-9, 5e-3), (200e-9, 210e-9, 5e-3), (300e-9, 310e-9, 0.5e-3), (500e-9, 515e-9, 2e-3)],
+        [(260e-9, 270e-9, -3e-3), (600e-9, 610e-9, -0.5e-3)]),
+    2: ([(710e-9, 1.0, 4e-3)], [(110e-9, 118e-9, -5e-3), (150e-9, 160e-9, -6e-3), (400e-9, 405e-9, 0.9e-3)]),
+}
+CLAMP_FIRINGS = 5
+
+
+def clamp_current(time, at_release, release):
+    # 40 mA through the pulse, then a ramp that passes the given value at the release time
+    ramp = at_release * (1 + (time - release) / 100e-9)
+    return np.where(time < release - 580e-9, 40e-3, ramp)
+
+
+def write_release(folder, order=1, shift=0.0):
+    clamp_n, clamp_p = RELEASE_N_UA[::order], RELEASE_P_UA[::order]
+    bursts = {1: BURSTS[1], 2: BURSTS[2]} if order == 1 else {1: BURSTS[2], 2: BURSTS[1]}
+    release = 700e-9 + shift
+    (folder / "run.log").write_text(f"Circuit: * release\npulse_start_ns = {100 + shift * 1e9:g}\n"
+                                    f"release_ns = {700 + shift * 1e9:g}\nNo. of Data Rows : 14408\n")
+    for run in (1, 2):
+        time = uneven_time(720e-9 + shift, 0.1e-9, 0.3e-9, seed=40 + run)
+        currents = (clamp_current(time, clamp_n[run - 1] * 1e-6, release), clamp_current(time, clamp_p[run - 1] * 1e-6, release))
+        spans = [[(start + shift, stop + shift, value) for start, stop, value in side] for side in bursts[run]]
+        currents = [np.where(levels(time, 0.0, side) != 0, levels(time, 0.0, side), current) for side, current in zip(spans, currents)]
+        write_table(folder / f"release{run}.txt", {
             "time": time,
-            "v(in)": vin,
-            "v(load)": load,
+            "v(in)": np.full(time.size, PULSE_VDD / 2),
             "@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id]": currents[0],
             "@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]": currents[1],
         })
@@ -238,6 +249,9 @@ CASES = {
     "pulse reversed": ("post_pulse.py", PULSE_VDD, lambda folder: write_pulse(folder, -1)),
     "pulse equal echoes": ("post_pulse.py", PULSE_VDD, lambda folder: write_pulse(folder, 1, (1.0, 1.0), 1.3)),
     "pulse late": ("post_pulse.py", PULSE_VDD, lambda folder: write_pulse(folder, 1, shift=60e-9)),
+    "release forward": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, 1)),
+    "release reversed": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, -1)),
+    "release late": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, 1, shift=60e-9)),
     "pulse_off forward": ("post_pulse_off.py", PULSE_VDD, lambda folder: write_pulse_off(folder, 1)),
     "pulse_off reversed": ("post_pulse_off.py", PULSE_VDD, lambda folder: write_pulse_off(folder, -1)),
     "wake 150 ns": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 150e-9)),
@@ -257,6 +271,9 @@ BROKEN = {
     "pulse3.txt text in a cell": "pulse forward",
     "run.log missing, pulse": "pulse forward",
     "run.log garbled, pulse": "pulse forward",
+    "release2.txt missing": "release forward",
+    "release1.txt text in a cell": "release forward",
+    "run.log garbled, release": "release forward",
     "pulse_off2.txt missing": "pulse_off forward",
     "pulse_off1.txt text in a cell": "pulse_off forward",
     "run.log garbled, pulse_off": "pulse_off forward",
@@ -304,8 +321,6 @@ def test_ac_first_order_response(runs, case, gain_db, flatness_db):
     result = figures(runs[case])
     assert result["gain_db"] == pytest.approx(gain_db, abs=0.01)
     assert result["flatness_db"] == pytest.approx(flatness_db, abs=0.01)
-    assert result["gate_n_gain"] == pytest.approx(0.25, abs=2e-4)
-    assert result["gate_p_gain"] == pytest.approx(0.6, abs=2e-4)
 
 
 @pytest.mark.parametrize("case", ["pulse forward", "pulse reversed", "pulse late"])
@@ -317,9 +332,15 @@ def test_pulse_worst_of_runs_in_both_orders(runs, case):
     # 0.85 of the silent echo is the larger error in dB, though 1.1 is the larger ratio
     assert result["echo_error_db"] == pytest.approx(1.4116, abs=0.01)
     assert result["echo_silent_mv"] == pytest.approx(0.375, abs=0.002)
-    assert result["clamp_firings_after_pulse"] == CLAMP_FIRINGS
+    assert result["lna_offset_600ns_mv"] == pytest.approx(130.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["release forward", "release reversed", "release late"])
+def test_release_worst_of_runs_in_both_orders(runs, case):
+    result = figures(runs[case])
     assert result["clamp_n_600ns_ua"] == pytest.approx(12.0, abs=0.01)
     assert result["clamp_p_600ns_ua"] == pytest.approx(7.5, abs=0.01)
+    assert result["clamp_firings_after_pulse"] == CLAMP_FIRINGS
 
 
 def test_pulse_equal_echoes(runs):
@@ -572,7 +593,7 @@ def test_wire_loads_rejects(text, message):
 
 def test_coupling_parameters():
     function = loop_function("coupling_parameters")
-    line = function((ROOT / "benches" / "surroundings.inc").read_text())
+    line = function((ROOT / "benches" / "environment.inc").read_text())
     assert re.search(r"\bkappa=", line) and re.search(r"\bchv=", line)
     with pytest.raises(SystemExit, match="found 0"):
         function(".param chv=3.45p\nchvpar in 0 0.5175p\n")

@@ -1,0 +1,40 @@
+"""Clamp currents 600 ns after the pulse, and clamp firings once it is over."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+FOLDER = Path(os.environ["SIGNOFF_DIR"])
+CYCLE, FIRING_A, SETTLE = 25e-9, 1e-3, 5e-9
+CLAMP_N = "@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id]"
+CLAMP_P = "@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]"
+
+times = measure.read_values(FOLDER / "run.log", ("pulse_start_ns", "release_ns"))
+PULSE, RELEASE = times["pulse_start_ns"] * 1e-9, times["release_ns"] * 1e-9
+
+
+def firings(time, current):
+    """Times a clamp's current rises through 1 mA once the pulse and the diodes' release are over."""
+    after = time > PULSE + CYCLE + SETTLE
+    above = np.abs(current[after]) > FIRING_A
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+runs = []
+for run in (1, 2):
+    table = measure.read_table(FOLDER / f"release{run}.txt")
+    runs.append({name: measure.column(table, name).real for name in ("time", CLAMP_N, CLAMP_P)})
+
+# magnitudes, because the sign follows the pulse
+held = {side: [abs(float(measure.resample(wave["time"], wave[name], [RELEASE])[0])) for wave in runs]
+        for side, name in (("n", CLAMP_N), ("p", CLAMP_P))}
+clamp_firings = sum(firings(wave["time"], wave[name]) for wave in runs for name in (CLAMP_N, CLAMP_P))
+
+print(f"clamp_n_600ns_ua = {measure.worst(held['n'], 'max') * 1e6:.4f}")
+print(f"clamp_p_600ns_ua = {measure.worst(held['p'], 'max') * 1e6:.4f}")
+print(f"clamp_firings_after_pulse = {clamp_firings}")

@@ -14,8 +14,8 @@ transducer ----||----+--- in ----+---------------------------------------------+
 (EMF, 2.2 pF,        |           |  etaclamp_core                              |
  30 kohm)       kappa*C_HV       |  +-----------------------------+            |
                      |           +--| etaclamp_lna  (Rf, Cf)      |-- lna_out --> etaclamp_follower --> out (50 ohm)
-pulser 100 Vpp      gnd          |  | etaclamp_limiter (clamps,   |      |               ^ vbn
-10 ohm + diodes                  |  |   feedback gates, fast path)|<-----+               |
+pulser 100 Vpp      gnd          |  | etaclamp_limiter (follower  |      |               ^ vbn
+10 ohm + diodes                  |  |   clamps, restore followers)|<-----+               |
                                  |  +-----------------------------+              etaclamp_bias
                                  |                                                     ^
                        en ------> etaclamp_ctrl (kit cells) --> en_i, en_n --------------+--> ready
@@ -76,9 +76,11 @@ On a fresh machine with the tools above:
 
 The tests alone are `python3 -m pytest -q tests`. Other targets: `make tables` builds the
 gm/ID, delay and alpha tables under `build/tables/`, `make ctrl` synthesises the control
-logic, and `make sweep-diode` records gain and SNR against the pulser diode capacitance in
-`doc/sweep_diode.txt`. CI runs `.ci/run`, which installs the Python packages, runs the tests,
-builds everything and runs the sign-off.
+logic, `make layout` draws the core into `build/gds/`, `make sweep-diode` records gain and
+SNR against the pulser diode capacitance in `doc/sweep_diode.txt`, and `make crossings` runs
+the shortest bench of every block at the eleven crossings of supply, temperature, process
+and passives and writes `doc/crossings.md`. CI runs `.ci/run`, which installs the packages,
+runs the tests, builds everything and runs the sign-off.
 
 | Folder | Contents |
 |---|---|
@@ -86,6 +88,7 @@ builds everything and runs the sign-off.
 | `rtl/`, `flow/` | control logic and its synthesis to kit cells |
 | `benches/` | ngspice testbenches and the scripts that read their results |
 | `sizing/` | gm/ID, delay and alpha sweeps |
+| `layout/` | the gdstk script that draws `etaclamp_core` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | tests, with `cases/` written here and `fixtures/` taken from elsewhere |

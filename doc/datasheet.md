@@ -32,8 +32,8 @@ the schematic (no layout is drawn yet), from `signoff run signoff/etaclamp.toml`
 
 | Block | Contents |
 |---|---|
-| `etaclamp_lna` | low-Vth inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between a header and a footer switch, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
-| `etaclamp_limiter` | standard-Vth clamps (NMOS 150/0.15 um to `vss`, PMOS 1300/0.17 um to `vdd`), weak feedback gates that take the LNA output through 0.2 pF and are biased from reference diodes, a MIM fast path from the input to each clamp gate (0.97 pF and 6 pF), and clamp-gate rest levels a diode drop inside the rails |
+| `etaclamp_lna` | low-Vth inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between standard-Vth header and footer switches, with parking switches on the inverter sources while disabled, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
+| `etaclamp_limiter` | source-follower clamps with drains on the rails (NMOS 300/0.15 um from `vdd`, PMOS 1000/0.15 um to `vss`), their gates resting on replica diodes decoupled by 5 pF, and two low-Vth restore followers gated by the LNA output with 2.1 kohm of poly in series |
 | `etaclamp_follower` | low-Vth NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series |
 | `etaclamp_bias` | beta-multiplier reference of 10 uA with start-up, power-down switches and a `ready_b` detector |
 | `etaclamp_ctrl` | `en_i = en`, `en_n = !en`, `ready = en & ready_b`, in `sky130_fd_sc_hd` cells (`buf_8`, `inv_8`, `and2_0`) |
@@ -41,12 +41,14 @@ the schematic (no layout is drawn yet), from `signoff run signoff/etaclamp.toml`
 ## Limiter sizing
 
 The clamps are sized from `C_LIM = gamma * C_HV / 2` with `gamma = alpha * (dVp/dt)max` and
-`(dVp/dt)max = 2 pi f Vpp` = 25.1 V/ns. The sizing sweep (`make tables`, ss, 1.62 V, 0 C)
-gives `alpha` = 4.6 pF/A for the pair, so `gamma` = 0.117 and `C_LIM` = 0.20 pF for clamps
-that carry the 43.4 mA peak at full gate drive (110 um and 425 um). The drawn clamps are
-larger (150 um and 1300 um), because at the pulse onset the fast path drives their gates
-only part of the way, so their off-state capacitance is about 0.51 pF and the effective
-`gamma` is 0.30.
+`(dVp/dt)max = 2 pi f Vpp` = 25.1 V/ns. The sizing sweep (`make tables`, ss, 1.62 V, 0 C,
+schematic) gives `alpha` = 4.0 pF/A for a pair of common-source clamps at full gate drive,
+so `gamma` = 0.10 and `C_LIM` = 0.17 pF for 110 um and 340 um devices at L 0.15 um. The clamps here are followers
+that turn on from a gate rest near their threshold, so they are wider (300 um and 1000 um),
+but their gates are AC grounded and only their sources and gate-source capacitance load the
+input. Everything that the limiter puts on the input, restore followers included, is 0.50
+pF at ss and 0.46 pF at tt (`limiter_cin`, schematic), so `C_LIM` is 0.50 pF and `gamma`
+0.29. The first limiter, with its fast-path capacitors, loaded the input with 1.6 to 1.8 pF.
 
 ## Operating point
 

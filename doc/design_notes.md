@@ -123,8 +123,8 @@ disabled) on the schematic, at the corner named.
    (1/500 and 1/670 of its width) fed from a poly resistor and decoupled by 5 pF, so the
    clamp turns on by itself as soon as the input passes a rail, with no loop delay, and it
    does the same while disabled. Nothing is pumped: the rests move by under 5 mV through the
-   pulse. Two small low-Vth followers with 4.6 kohm of poly in series, gated by the LNA
-   output, take what current is left on the input afterwards. Over eleven corners and
+   pulse. Two small low-Vth followers with poly in series, gated by the LNA output, take
+   what current is left on the input afterwards. Over eleven corners and
    crossings the input stayed within -0.38 V and vdd + 0.43 V (ss, 85 C), and the echo
    error at sf, 1.62 V, 0 C fell from 3.04 dB to 0.39 dB.
 5. **Feedback inverters on the clamp rests.** To switch the large clamps from the LNA
@@ -135,6 +135,15 @@ disabled) on the schematic, at the corner named.
    loop becomes bang-bang. Not kept. The large clamps are therefore not switched by
    feedback inverters, which the specification's technique asks for, and this stays open
    in `signoff/pending` with attempts 1, 2 and 5 as its record.
+6. **Restore followers at 100 uA.** With 4 um and 8 um followers behind 4.6 kohm, the
+   p-side case of `loop` at 100 uA never reached unity at sf, 1.62 V, 0 C: the series poly
+   took 0.46 V, so the follower sat in triode. The followers are now 8 um and 16 um behind
+   2.1 kohm, and the worst limiter margin is 61 deg at ss. Tying the p follower's body to its
+   source helped at cold corners but let it conduct at rest at ff, 85 C, where the LNA loop
+   gain at 100 kHz fell to 0.8, so its body stays on vdd.
+7. **Drain cascodes on the clamps.** A cascode under each clamp's drain kept each device under
+   1.95 V during the pulse, but the input reached vdd + 0.51 V at ss, 85 C, over the
+   clamp row. Not kept, and listed as `review_clamp_vds`.
 
 ## Follower
 

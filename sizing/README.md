@@ -34,6 +34,6 @@ The clamps are sized from
 
     C_LIM = gamma * C_HV / 2,    gamma = alpha * (dVp/dt)max,    (dVp/dt)max = 2 pi f Vpp
 
-which is equation (1) of Section III.B of "A 100-V Withstanding Analog-Front-End for High-Resolution Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus). `alpha` is measured at ss, 1.62 V, 0 C on a 10-finger device of 4 um fingers with shared drains, of the limiter's clamp types (`nfet_01v8` at L 0.15 um, `pfet_01v8` at L 0.17 um). The on current is taken with the gate at its on rail and the drain 0.5 V beyond the other rail. The off capacitance is taken from an `.ac` sweep of the drain at half the supply with the gate at its off rail, and it contains the drain junction, Cgd and the fringe. The pair's `alpha` is the sum of the n and p values, because both clamps load the input and each must carry the full 43.4 mA peak.
+which is equation (1) of Section III.B of "A 100-V Withstanding Analog-Front-End for High-Resolution Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus). `alpha` is measured at ss, 1.62 V, 0 C on a 10-finger device of 4 um fingers with shared drains, of the limiter's clamp types (`nfet_01v8` at L 0.15 um, `pfet_01v8` at L 0.15 um). The on current is taken with the gate at its on rail and the drain 0.5 V beyond the other rail. The off capacitance is taken from an `.ac` sweep of the drain at half the supply with the gate at its off rail, and it contains the drain junction, Cgd and the fringe. The pair's `alpha` is the sum of the n and p values, because both clamps load the input and each must carry the full 43.4 mA peak.
 
 With f = 40 MHz, Vpp = 100 V and C_HV = 3.45 pF, `gamma * C_HV / 2` equals `alpha` times the peak current `C_HV * 2 pi f * Vpp / 2` by algebra. The script checks that the two agree within 5%, so a slope taken from the amplitude (12.6 V/ns) fails the build.
