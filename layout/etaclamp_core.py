@@ -465,7 +465,7 @@ def lna(cell, x, y, lanes):
 
     # inverter PMOS and keeper
     row = low + 7900
-    p_units = inverter_half(cell, "pfet_01v8_lvt", 0.5, 6, 0.84, ("out", "in", "psrc"),
+    p_units = inverter_half(cell, "pfet_01v8_lvt", 0.5, 6, 1.68, ("out", "in", "psrc"),
                             (("out", "out", "kp"), ("kp", "out", "vdd")), x, row)
     follower_p = mos_row(cell, "pfet_01v8_lvt", 8.0, 0.35, "AA", {"A": ("vss", "out", "fp")},
                          p_units[-1].diffusion.x1 + ROW_GAP, row)

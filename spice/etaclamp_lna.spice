@@ -36,8 +36,8 @@ xcf in out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xkn1 out out kn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkn2 kn out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.1 uA at tt
-xkp1 out out kp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xkp2 kp out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Wp 2 Wn, trip point near the inverter's
+xkp1 out out kp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.49 as=0.49 pd=4.1 ps=4.1
+xkp2 kp out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.49 as=0.49 pd=4.1 ps=4.1
+* Wp 4 Wn, so the parked level stays within 0.12 V of the enabled one at every corner
 
 .ends etaclamp_lna

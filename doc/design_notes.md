@@ -145,6 +145,19 @@ disabled) on the schematic, at the corner named.
    1.95 V during the pulse, but the input reached vdd + 0.51 V at ss, 85 C, over the
    clamp row. Not kept, and listed as `review_clamp_vds`.
 
+## Layout
+
+**Input capacitance of the drawn core.** Extraction puts about 354 fF on `in` and 100 fF on
+`lna_out`, against the 40 fF and 30 fF that the wire-load estimates gave, and 23 fF between
+them that adds to `Cf`. Most of it is in the fingers themselves: each clamp's input strips
+run beside its rail strips, and the inverter gates beside their drains. The chain's gain at
+tt is 5.0 dB on the extracted core against 6.4 dB on the schematic (`ac`). Widening the gap
+between the input and output trunks won back 0.1 dB, so the rest was left as it is.
+
+**Poly resistor model.** Magic extracts `res_high_po` at 0.35 um as the width-specific model
+`sky130_fd_pr__res_high_po_0p35`, which reads about 13% above the generic model at the same
+length. The core's schematics now use that model, with `Rf` at 123 um for 130 kohm.
+
 ## Follower
 
 **Replica PMOS forward-biased while disabled.** With the PMOS output gate pulled to vdd, its
@@ -193,7 +206,13 @@ B source written with `sgn` fail to parse. We use whole names.
 subcircuit with `Rf` and `Cf` moved to a new port and puts the probe between that port and
 the output. The limiter stays connected, as in the macro. With the earlier limiter, whose
 gates conducted at idle, the LNA loop gain at 100 kHz was 0.46 at tt against 27 with the
-limiter removed. That was the circuit, not the probe, and it is 12 at tt now.
+limiter removed. That was the circuit, not the probe, and it is 27 at tt with the second
+limiter.
 
 **Vectors after a second analysis.** A vector made in the noise plot is not visible after
 the following `ac`, so `noise.sp` prints it before switching plots.
+
+**Transient step on the extracted core.** With the extracted core (about 490 devices and
+parasitic capacitors) a `pulse` run took about a minute at a 50 ps largest step, six times
+the schematic's. The long transients now take 200 ps as their largest step. At tt the echo
+error moved by 0.0002 dB and the lowest input by 18 mV, both well inside their rows.
