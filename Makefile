@@ -31,7 +31,7 @@ frame: ctrl
 sweep-diode: ctrl
 	mkdir -p build
 	signoff sim $(CONFIG) ac_cd noise_cd --corner tt,ss,ff,sf,fs --at cd=0,1e-12,2e-12,3e-12,4e-12 > build/sweep_diode.log || true
-	{ echo "# Written by make sweep-diode from the schematic, $$(date -u +%F)"; grep -E '^(ac_cd|noise_cd) ' build/sweep_diode.log; } > doc/sweep_diode.txt
+	{ echo "# Written by make sweep-diode with the core extracted, $$(date -u +%F)"; grep -E '^(ac_cd|noise_cd) ' build/sweep_diode.log; } > doc/sweep_diode.txt
 	grep -q '^ac_cd ' doc/sweep_diode.txt
 
 crossings: ctrl

@@ -42,8 +42,7 @@ print follower_margin_mv follower_current_ma
 * limiter at rest
 let clamp_n_idle_ua = abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id])*1e6
 let clamp_p_idle_ua = abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id])*1e6
-let clamp_gate_in_ff = (abs(@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[cgs]) + abs(@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[cgs]))*1e15
-print clamp_n_idle_ua clamp_p_idle_ua clamp_gate_in_ff
+print clamp_n_idle_ua clamp_p_idle_ua
 
 * How far the LNA output moves each clamp gate at 40 MHz, the gain that reflects the
 * clamps' gate capacitance into the feedback capacitance

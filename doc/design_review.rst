@@ -44,11 +44,11 @@ the schematic, from ``signoff run signoff/etaclamp.toml``.
      - medium
      - ``Cf`` is a 53 fF MIM plus the inverter ``Cgd``. With the follower clamps of the
        second limiter, each clamp gate sits on 5 pF of decoupling, so the LNA output moves it
-       by 0.0004 to 0.0007 of its own swing at 40 MHz, and the reflected part of the clamps'
-       0.8 pF of gate-to-input capacitance is under 1 fF against 205 to 258 fF of
-       charge-gain capacitance. Closed.
-     - ``ac`` prints ``cf_eff_ff``, ``gate_n_gain``, ``gate_p_gain`` (at 40 MHz) and
-       ``clamp_gate_in_ff`` at every corner.
+       by 0.0004 to 0.0007 of its own swing at 40 MHz. The limiter's whole load on the input
+       is 0.43 to 0.50 pF, so what it can reflect into the feedback capacitance is under
+       0.4 fF, against 243 to 300 fF of charge-gain capacitance. Closed.
+     - ``op`` prints ``gate_n_gain`` and ``gate_p_gain`` at 40 MHz, ``limiter_cin`` the
+       limiter's input capacitance and ``ac`` prints ``cf_eff_ff``, at every corner.
    * - F5
      - The limiter loop of three inversions oscillates while it holds, and the opposite
        clamp fires when the pulse ends.
@@ -103,7 +103,7 @@ The first circuit was then reviewed as built, with its shortest benches run at e
 crossings of the specification's ranges and a pulse with enable low. A second review of the
 plan added four cases. The limiter was redesigned after this review (``design_notes.md``,
 "The second limiter"), and the figures in the fix column are from the schematic of the new
-limiter, ``signoff sim`` at the corner named.
+limiter, from the CI run of ``signoff run signoff/etaclamp.toml`` with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,8 @@ limiter, ``signoff sim`` at the corner named.
        3.0 dB low.
      - high
      - The large clamps are followers whose gates rest on decoupled replica diodes, with no
-       fast path, so nothing is pumped. Echo error 0.39 dB at sf, 1.62 V, 0 C.
+       fast path, so nothing is pumped. Echo error 0.29 dB at worst over sf and fs at 1.62
+       and 1.98 V, 0 and 85 C.
      - Rows ``recovery_range``, ``clamp_low_range`` and ``clamp_high_range`` (sf and fs at
        1.62 and 1.98 V, 0 and 85 C), ``clamp_n_released`` and ``clamp_p_released`` (at most
        2 uA at every corner), ``recovery_mismatch``.
@@ -150,8 +151,9 @@ limiter, ``signoff sim`` at the corner named.
      - With enable low, leakage beats the keeper, and the parked input sits at 1.89 V at ff,
        1.98 V, 85 C.
      - medium
-     - Parking switches on the LNA's inverter sources and standard-Vth power switches.
-       Parked offset 0.04 V at ff, 85 C.
+     - Parking switches on the LNA's inverter sources, standard-Vth power switches and a
+       keeper PMOS of twice the width.
+       Parked offset 0.12 V at worst (fs).
      - Row ``parked_levels`` at every corner.
    * - G6
      - A negative-first pulse soon after enable.
@@ -172,7 +174,8 @@ limiter, ``signoff sim`` at the corner named.
      - With enable low the clamps are held off, and a pulse drives the input to -0.87 V and
        vdd + 2.09 V.
      - high
-     - The follower clamps stay armed while disabled. -0.30 V and vdd + 0.35 V at tt.
+     - The follower clamps stay armed while disabled. -0.40 V (sf) and vdd + 0.42 V (fs) at
+       worst.
      - Rows ``clamp_low_disabled`` and ``clamp_high_disabled`` (``pulse_off``).
    * - P1
      - The clamp that carries 43 mA at the end of the pulse releases late, and the opposite

@@ -8,9 +8,9 @@
 * Drains on the rails and sources on the input, so each clamp turns on by itself once the
 * input passes a rail, with no loop delay and no pumped gate charge.
 xmcn vdd gn in vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=46 as=43.5 pd=36 ps=34
-* 43 mA at -0.38 V (ss, 85 C), 0.3 pA at rest with the input 0.1 V above gn
+* holds the input above -0.39 V (sf), under 3.1 pA at rest
 xmcp vss gp in vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=148 as=145 pd=60 ps=58
-* 43 mA at vdd + 0.45 V (ss, 85 C), off at rest by the input's distance below vdd
+* holds the input under vdd + 0.41 V (fs), under 0.22 nA at rest
 
 * replica rests
 xrn vdd gn vss sky130_fd_pr__res_high_po_0p35 l=476

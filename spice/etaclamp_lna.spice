@@ -31,11 +31,10 @@ xcf in out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * parasitic loads the output instead
 
 * keeper
-* Two long devices in series on each side keep the keeper under 0.2 uA at ff 85 C,
-* so it can stay on in every mode.
+* Two long devices in series on each side keep the keeper at 0.2 uA at tt and 0.35 uA at
+* ff 85 C, so it can stay on in every mode.
 xkn1 out out kn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkn2 kn out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.1 uA at tt
 xkp1 out out kp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.49 as=0.49 pd=4.1 ps=4.1
 xkp2 kp out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.49 as=0.49 pd=4.1 ps=4.1
 * Wp 4 Wn, so the parked level stays within 0.12 V of the enabled one at every corner

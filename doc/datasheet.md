@@ -3,9 +3,11 @@
 EtaClampFrontend receives 40 MHz echoes from a polymer transducer that is also fired by a
 100 V pulser. An active limiter holds the LNA input near the rails during the pulse, a
 self-biased inverter charge amplifier takes the echo charge, and a complementary source
-follower drives 50 ohm coax through a 50 ohm source impedance. Every figure here comes from
-the schematic (no layout is drawn yet), from `signoff run signoff/etaclamp.toml` of
-2026-12-20, and the row limits are in the README.
+follower drives 50 ohm coax through a 50 ohm source impedance. The LNA and the limiter form
+the drawn core, `etaclamp_core`. Unless a figure says otherwise, it comes from `signoff run
+signoff/etaclamp.toml` of 2026-12-20 (the CI run of the commit that added the keeper change),
+with the core extracted from its layout and the other blocks as schematics. The row limits
+are in the README.
 
 ## Pins
 
@@ -43,50 +45,68 @@ the schematic (no layout is drawn yet), from `signoff run signoff/etaclamp.toml`
 The clamps are sized from `C_LIM = gamma * C_HV / 2` with `gamma = alpha * (dVp/dt)max` and
 `(dVp/dt)max = 2 pi f Vpp` = 25.1 V/ns. The sizing sweep (`make tables`, ss, 1.62 V, 0 C,
 schematic) gives `alpha` = 4.0 pF/A for a pair of common-source clamps at full gate drive,
-so `gamma` = 0.10 and `C_LIM` = 0.17 pF for 110 um and 340 um devices at L 0.15 um. The clamps here are followers
-that turn on from a gate rest near their threshold, so they are wider (300 um and 1000 um),
-but their gates are AC grounded and only their sources and gate-source capacitance load the
-input. Everything that the limiter puts on the input, restore followers included, is 0.50
-pF at ss and 0.46 pF at tt (`limiter_cin`, schematic), so `C_LIM` is 0.50 pF and `gamma`
-0.29. The first limiter, with its fast-path capacitors, loaded the input with 1.6 to 1.8 pF.
+so `gamma` = 0.10 and `C_LIM` = 0.17 pF for 110 um and 340 um devices at L 0.15 um. The clamps here are followers that turn on from a gate rest near their threshold, so they
+are wider (300 um and 1000 um), but their gates are AC grounded and only their sources and
+gate-source capacitance load the input. Everything that the limiter puts on the input,
+restore followers included, is 0.43 pF (ff) to 0.50 pF (ss) (`limiter_cin`, `signoff sim`
+at the five corners, schematic), so `C_LIM` is 0.50 pF at ss and `gamma` 0.29. The first
+limiter, with its fast-path capacitors, loaded the input with 1.6 to 1.8 pF.
 
 ## Operating point
 
-From the `ac` bench's operating point at each corner: tt is 1.80 V, 27 C; ss 1.62 V, 0 C;
-ff 1.98 V, 85 C; sf and fs 1.62 V, 85 C.
+From the `op` bench (`signoff sim` at each corner), which builds the core from its blocks'
+schematics because the extracted core does not keep device names: tt is 1.80 V, 27 C; ss
+1.62 V, 0 C; ff 1.98 V, 85 C; sf and fs 1.62 V, 85 C.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| LNA current (mA) | 2.91 | 1.20 | 5.01 | 1.75 | 2.50 |
-| LNA `gm` (mS) | 29.9 | 20.2 | 34.1 | 20.9 | 23.9 |
-| LNA `A0` | 31.3 | 38.2 | 23.6 | 31.9 | 25.3 |
-| LNA output at rest (V) | 0.84 | 0.85 | 0.92 | 0.69 | 0.84 |
-| Charge-gain capacitance (fF) | 248 | 229 | 292 | 258 | 281 |
-| Follower pair current (mA) | 2.03 | 1.42 | 3.02 | 1.72 | 2.66 |
+| LNA current (mA) | 2.85 | 1.19 | 4.87 | 1.71 | 2.42 |
+| LNA `gm` (mS) | 29.6 | 20.1 | 33.7 | 20.7 | 23.5 |
+| LNA `A0` | 31.5 | 38.4 | 23.6 | 32.1 | 24.9 |
+| LNA output at rest (V) | 0.83 | 0.74 | 0.95 | 0.71 | 0.86 |
+| Follower pair current (mA) | 2.02 | 1.42 | 3.02 | 1.72 | 2.66 |
 | Least follower `Vds - Vdsat` (mV) | 356 | 156 | 145 | 308 | 86 |
-| Clamp current at rest, n / p (uA) | 0.11 / 0.02 | 0.77 / 0.01 | 0.31 / 0.37 | 0.09 / 0.16 | 0.14 / 0.10 |
-| Feedback-gate gain at 1 MHz, n / p | 0.07 / 0.03 | 0.05 / 0.02 | 0.09 / 0.04 | 0.04 / 0.03 | 0.06 / 0.04 |
+| Clamp current at rest, n / p (pA) | 0.01 / 0.02 | 0.04 / 0.004 | 0.007 / 2.5 | 3.1 / 1.4 | 0.6 / 219 |
+| Clamp gate movement at 40 MHz, n / p (per volt at the LNA output) | 0.0005 / 0.0004 | 0.0004 / 0.0003 | 0.0007 / 0.0007 | 0.0004 / 0.0004 | 0.0007 / 0.0007 |
+| Limiter input capacitance (fF), `limiter_cin` | 468 | 501 | 435 | 485 | 479 |
 
 ## Dynamic figures
 
+From the CI run named above, extracted core. `release` and `loop` build the core from the
+blocks' schematics (`release` reads the clamps' own terminals, and `loop` cuts the LNA's
+feedback path inside the block).
+
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Gain, EMF to load, 40 MHz (dB), `ac` | 5.39 | 5.65 | 4.23 | 4.35 | 4.39 |
-| Flatness, 20 to 80 MHz (dB), `ac` | 0.25 | 0.30 | 0.31 | 0.26 | 0.32 |
-| Output noise 10 to 120 MHz (uV rms), `noise` | 96 | 119 | 100 | 108 | 105 |
-| SNR, 1 mV echo (dB), `noise` | 25.7 | 24.1 | 24.3 | 23.7 | 24.0 |
-| Input low / high during the pulse (V from rail), `pulse` | -0.31 / 0.14 | -0.38 / 0.16 | -0.20 / 0.04 | -0.41 / 0.32 | -0.36 / 0.45 |
-| Echo error 600 ns after the pulse (dB), `pulse` | 0.09 | 0.19 | 0.42 | 0.53 | 0.73 |
-| Wake to within 1 dB (ns), `wake` | 175 | 450 | 394 | 256 | 469 |
-| Supply power (mW), `wake` | 9.15 | 4.42 | 16.3 | 5.86 | 8.67 |
-| Frame echo gain (dB), `frame` | 5.45 | 5.25 | 3.76 | 3.72 | 4.05 |
-| Input low / high in the frame (V from rail), `frame` | -0.06 / 0.05 | -0.13 / 0.11 | 0.11 / 0.00 | -0.18 / 0.19 | -0.08 / 0.37 |
-| LNA / limiter loop phase margin (deg), `loop` | 104 / 95 | 113 / 99 | 104 / 102 | 109 / 109 | 103 / 107 |
-| Power-down current at 85 C (uA), `powerdown` | 1.78 | 0.66 | 3.28 | 0.58 | 1.64 |
+| Gain, EMF to load, 40 MHz (dB), `ac` | 5.00 | 5.11 | 4.00 | 4.06 | 3.93 |
+| Flatness, 20 to 80 MHz (dB), `ac` | 0.28 | 0.42 | 0.39 | 0.37 | 0.55 |
+| Charge-gain capacitance (fF), `ac` | 260 | 243 | 300 | 266 | 296 |
+| Output noise 10 to 120 MHz (uV rms), `noise` | 83 | 90 | 80 | 94 | 91 |
+| SNR, 1 mV echo (dB), `noise` | 26.6 | 26.0 | 25.9 | 24.6 | 24.7 |
+| Input low / high during the pulse (V from rail), `pulse` | -0.31 / 0.34 | -0.34 / 0.39 | -0.27 / 0.31 | -0.39 / 0.39 | -0.32 / 0.41 |
+| Echo error 600 ns after the pulse (dB), `pulse` | 0.11 | 0.19 | 0.08 | 0.17 | 0.25 |
+| LNA output offset as the echo starts (mV), `pulse` | 86 | 116 | 45 | 69 | 40 |
+| Clamp current 600 ns after the pulse, n / p (uA), `release` | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0002 |
+| Input low / high, pulse with enable low (V from rail), `pulse_off` | -0.33 / 0.36 | -0.36 / 0.40 | -0.30 / 0.32 | -0.40 / 0.40 | -0.33 / 0.42 |
+| Wake to within 1 dB of the `.ac` gain (ns), `wake` | 138 | 219 | 131 | 250 | 238 |
+| Supply power (mW), `wake` | 9.03 | 4.40 | 16.0 | 5.77 | 8.55 |
+| Frame echo gain (dB), `frame` | 4.86 | 4.89 | 3.89 | 3.86 | 3.63 |
+| Input low / high in the frame (V from rail), `frame` | -0.29 / 0.34 | -0.32 / 0.38 | -0.27 / 0.31 | -0.37 / 0.39 | -0.30 / 0.41 |
+| LNA / limiter loop phase margin (deg), `loop` | 109 / 67 | 113 / 58 | 111 / 74 | 112 / 64 | 130 / 66 |
+| Parked input and output against the enabled levels (V), `powerdown` | 0.05 | 0.02 | 0.05 | 0.04 | 0.12 |
+| Power-down current at 85 C (uA), `powerdown` | 4.6 | 3.2 | 6.6 | 3.6 | 4.9 |
+| Output impedance, 20 to 80 MHz (ohm), `zout` | 46 to 48 | 53 to 56 | 41 to 41 | 55 to 57 | 43 to 45 |
+
+Over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the echo error is 0.29 dB at worst (sf,
+1.98 V, 0 C) and the input stays within -0.39 V and vdd + 0.41 V. Over 30 mismatch samples
+at ss, 1.62 V, 85 C the input reaches vdd + 0.44 V at worst and the echo error 0.13 dB.
+The power-down current misses its 1 uA stretch row, mostly through the limiter's replica
+rests (about 2 uA each at 1.98 V), which keep the clamps armed while the macro is disabled.
 
 The gain at tt falls by 3.3 dB for the first picofarad of pulser diode capacitance and by
-1.5 dB for the fourth (`doc/sweep_diode.txt`, from `make sweep-diode`), so a pulser with a
-larger pair than the 0.87 pF one simulated here loses gain and SNR accordingly.
+1.5 dB for the fourth (`doc/sweep_diode.txt`, from `make sweep-diode`, extracted core). With
+3 pF a diode it is 0.4 dB at tt and below 0 dB at ff and sf, so a pulser with a larger pair
+than the 0.87 pF one simulated here loses gain and SNR accordingly.
 
 ## SNR
 
@@ -95,17 +115,24 @@ The SNR is the peak of the echo at the load over the rms noise at the load. The 
 load. The noise is the output noise density from `.noise`, integrated from 10 to 120 MHz.
 This is how Table II of "A 100-V Withstanding Analog-Front-End for High-Resolution
 Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus), Section IV, states its SNR
-for the same 1 mV echo. At tt, for example, 5.39 dB of gain gives a peak of 1.86 mV, and
-against 96 uV rms of noise that is 25.7 dB.
+for the same 1 mV echo. At tt, for example, 5.00 dB of gain gives a peak of 1.78 mV, and
+against 83 uV rms of noise that is 26.6 dB.
 
 ## Waveforms
 
 ![One frame at tt](plots/frame_tt.png)
 
 The frame starts disabled, enables at 100 ns, takes the 100 V pulse at 1100 ns and
-receives a 1 mV, four-cycle echo at 1700 ns. The output steps into the 1 nF DC block at
-wake and settles before the pulse.
+receives a 1 mV, four-cycle echo at 1700 ns (`make frame`, tt, extracted core). The input
+is clamped at -0.29 V and vdd + 0.34 V and returns to its operating point within about
+100 ns of the pulse. The output steps into the 1 nF DC block at wake and settles before the
+pulse.
 
 ## Area
 
-No area is given until `etaclamp_core` is drawn.
+The drawn core, `etaclamp_core`, is 137.0 um by 107.3 um, 14 704 um2 (`signoff run
+signoff/etaclamp_core.toml`). The two 5 pF MIM capacitors of the clamp rests take about a
+third of it, with the rests' poly resistors under them. The follower, bias and control
+logic are not drawn yet, so no macro area is given.
+
+![The drawn core](plots/etaclamp_core.png)

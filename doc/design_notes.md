@@ -22,6 +22,14 @@ low-Vth switches parked that way their leakage became 65 uA of power-down curren
 is 0.04 V and the power-down current 6.0 uA at ff, 85 C, most of it the limiter's replica
 rests. The LNA `gm` at ss, 1.62 V, 0 C stays at 20 mS with a 500 um header.
 
+**Parked level at fs.** The keeper runs in weak inversion and the inverter in strong
+inversion, so their trip points part at the skewed corners. At fs, 85 C the parked input and
+output sat 0.205 V below the enabled levels against the 0.2 V row (CI sign-off run, extracted
+core). Doubling the keeper PMOS width (Wp 4 Wn) raised the keeper's trip: the worst parked
+offset is now 0.12 V at fs, and the others 0.02 to 0.05 V (schematic, `powerdown` at 0 and
+85 C). The keeper then draws 0.20 uA at tt and 0.35 uA at ff, 85 C (schematic operating
+point), above the 0.2 uA that the plan gave it, and the power-down current rises with it.
+
 ## Limiter
 
 ### The first limiter
