@@ -128,6 +128,18 @@ def follower_current(text, follower):
     return f"@m.xlim.{follower}.m{device[1].lower()}[id]"
 
 
+def probe_runs(name):
+    """The two ac runs of Tian's probe, voltage then current, each written to its own table."""
+    return f"""ac dec 40 100k 10g
+wrdata {name}_1.txt v(probe_x) i(vprobe)
+destroy all
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 100k 10g
+wrdata {name}_2.txt v(probe_x) i(vprobe)
+"""
+
+
 def limiter_control(cases, current, sign, span):
     """The .control block of one side, {name: hold in uA}: for each case a bisection of the
     probe's DC until the follower carries the hold current, then the two probe runs there."""
@@ -163,14 +175,7 @@ let carried = {current}
 wrdata {name}_op.txt shift carried v(in) v(lna_out)
 destroy all
 
-ac dec 40 100k 10g
-wrdata {name}_1.txt v(probe_x) i(vprobe)
-destroy all
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 100k 10g
-wrdata {name}_2.txt v(probe_x) i(vprobe)
-destroy all
+{probe_runs(name)}destroy all
 alter vprobe acmag=1
 alter iprobe acmag=0""")
     return "\n".join(lines) + "\n.endc\n"
@@ -244,14 +249,7 @@ def run(name, body):
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 100k 10g
-wrdata {name}_1.txt v(probe_x) i(vprobe)
-destroy all
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 100k 10g
-wrdata {name}_2.txt v(probe_x) i(vprobe)
-.endc
+{probe_runs(name)}.endc
 """
     simulate(name, f"vemf emf 0 0\n{body}{control}", [f"{name}_1.txt", f"{name}_2.txt"])
     first = measure.read_table(FOLDER / f"{name}_1.txt")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-from test_measure import uneven_time  # noqa: E402
+from test_measure import SWITCH_ON, SWITCHED_AMPLITUDE, tone_on_baseline, uneven_time  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
@@ -256,17 +256,10 @@ def test_settle_time_to_of_a_step(final, expected):
 
 
 def test_settle_time_to_tone_on_exponential_baseline():
-    switch_on, amplitude = 150e-9, 1.6e-3
-
-    def run(sign, seed):
-        time = uneven_time(1.5e-6, 0.1e-9, 0.4e-9, seed)
-        baseline = 0.45 * np.exp(-time / 100e-9)
-        echo = np.where(time >= switch_on, amplitude * np.sin(2 * np.pi * TONE * (time - switch_on)), 0.0)
-        return time, baseline + sign * echo
-
     grid = np.arange(0, 1.5e-6, 0.1e-9)
-    tone = measure.half_difference(measure.resample(*run(+1, seed=54), grid), measure.resample(*run(-1, seed=55), grid))
-    assert abs(measure.settle_time_to(grid, tone, TONE, 0.0, amplitude) - switch_on) <= 25e-9
+    tone = measure.half_difference(measure.resample(*tone_on_baseline(+1, seed=54), grid),
+                                   measure.resample(*tone_on_baseline(-1, seed=55), grid))
+    assert abs(measure.settle_time_to(grid, tone, TONE, 0.0, SWITCHED_AMPLITUDE) - SWITCH_ON) <= 25e-9
 
 
 @pytest.mark.parametrize("final", [None, 0.0, -1e-3, float("nan"), "1 mV"])

@@ -26,6 +26,18 @@ def uneven_time(stop, shortest, longest, seed):
     return np.append(time, stop)
 
 
+# A 1.6 mV tone that starts at 150 ns on the 0.45 V, 100 ns exponential baseline of F8,
+# in phase (sign +1) or inverted
+SWITCH_ON, SWITCHED_AMPLITUDE = 150e-9, 1.6e-3
+
+
+def tone_on_baseline(sign, seed):
+    time = uneven_time(1.5e-6, 0.1e-9, 0.4e-9, seed)
+    baseline = 0.45 * np.exp(-time / 100e-9)
+    echo = np.where(time >= SWITCH_ON, SWITCHED_AMPLITUDE * np.sin(2 * np.pi * TONE * (time - SWITCH_ON)), 0.0)
+    return time, baseline + sign * echo
+
+
 @pytest.fixture(scope="session")
 def written(tmp_path_factory):
     # The decks run here on every test session, so the tables are what this ngspice writes
@@ -173,23 +185,15 @@ def test_settle_time_of_exponential_envelope(shape, tolerance, expected):
 
 
 def test_settle_time_f8_tone_on_exponential_baseline():
-    switch_on, amplitude = 150e-9, 1.6e-3
-
-    def run(sign, seed):
-        time = uneven_time(1.5e-6, 0.1e-9, 0.4e-9, seed)
-        baseline = 0.45 * np.exp(-time / 100e-9)
-        echo = np.where(time >= switch_on, amplitude * np.sin(2 * np.pi * TONE * (time - switch_on)), 0.0)
-        return time, baseline + sign * echo
-
     grid = np.arange(0, 1.5e-6, 0.1e-9)
-    plus = measure.resample(*run(+1, seed=6), grid)
-    minus = measure.resample(*run(-1, seed=7), grid)
+    plus = measure.resample(*tone_on_baseline(+1, seed=6), grid)
+    minus = measure.resample(*tone_on_baseline(-1, seed=7), grid)
     settle = measure.settle_time(grid, measure.half_difference(plus, minus), TONE, 0.0)
-    assert abs(settle - switch_on) <= 25e-9
+    assert abs(settle - SWITCH_ON) <= 25e-9
 
     # One run alone reads the baseline for another 250 ns
     alone = measure.settle_time(grid, plus, TONE, 0.0)
-    assert alone - switch_on > 200e-9
+    assert alone - SWITCH_ON > 200e-9
 
 
 def test_settle_time_rejects_silent_end_or_short_data():

@@ -694,7 +694,7 @@ def test_follower_current_of_library_cell():
 
 def bisection(folder, deck, hold_line, cases, current, sign):
     # The kit-free loop of tests/cases with one side's control block, as loop.py builds it
-    control = loop_function("limiter_control", BISECTION_STEPS=24)(cases, current, sign, 3.6)
+    control = loop_function("limiter_control", BISECTION_STEPS=24, probe_runs=loop_function("probe_runs"))(cases, current, sign, 3.6)
     (folder / f"{deck}.sp").write_text((CASES_FOLDER / "loop_bisection.sp").read_text() + f"{hold_line} dc 0\n{control}.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
