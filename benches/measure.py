@@ -237,7 +237,7 @@ def tone_windows(time, signal, frequency, start, cycles=2):
     return centres, amplitude
 
 
-def _first_settled(centres, amplitude, final, tolerance_db):
+def _first_settled(amplitude, final, tolerance_db):
     with np.errstate(divide="ignore"):
         departure = np.abs(20 * np.log10(amplitude / final))
     outside = np.nonzero(departure > tolerance_db)[0]
@@ -257,7 +257,7 @@ def settle_time(time, signal, frequency, start, tolerance_db=1.0, cycles=2):
     final = amplitude[-1]
     if final <= 0 or final < 1e-12 * np.max(np.abs(np.asarray(signal, dtype=float))):
         raise MeasureError("final amplitude is zero")
-    return float(centres[_first_settled(centres, amplitude, final, tolerance_db)])
+    return float(centres[_first_settled(amplitude, final, tolerance_db)])
 
 
 def settle_time_to(time, signal, frequency, start, final, tolerance_db=1.0, cycles=2):
@@ -276,7 +276,7 @@ def settle_time_to(time, signal, frequency, start, final, tolerance_db=1.0, cycl
     final = _positive(final, "final amplitude")
     tolerance_db = _positive(tolerance_db, "tolerance_db")
     centres, amplitude = tone_windows(time, signal, frequency, start, cycles)
-    first = _first_settled(centres, amplitude, final, tolerance_db)
+    first = _first_settled(amplitude, final, tolerance_db)
     return float(centres[first]) if first < len(centres) else math.inf
 
 

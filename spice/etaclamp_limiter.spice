@@ -20,9 +20,11 @@ xmrn gn gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 
 xccn gn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF, holds gn within 50 mV while xmcn's gate charge moves in the pulse
 xrp gp vss vss sky130_fd_pr__res_high_po_0p35 l=476
+* as xrn
 xmrp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * 1/670 of xmcp
 xccp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF, as xccn
 
 * restore followers
 * The LNA output drives one small follower to each rail, so a current left on the input after
@@ -35,5 +37,6 @@ xrfn fn in vss sky130_fd_pr__res_high_po_0p35 l=2
 xmfp vss sense fp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
 * twice xmfn for the PMOS, body on vdd to keep it off at rest at ff, 85 C
 xrfp fp in vss sky130_fd_pr__res_high_po_0p35 l=2
+* 2.1 kohm, as xrfn
 
 .ends etaclamp_limiter

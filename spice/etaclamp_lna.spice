@@ -22,6 +22,7 @@ xmhead psrc en_n vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=50 ad=72.5 as=7
 * their devices' gates.
 xmparkp psrc en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmparkn nsrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small, because each carries only the leakage of its power switch
 
 * feedback
 xrf out in vss sky130_fd_pr__res_high_po_0p35 l=123
