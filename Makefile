@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/etaclamp.toml
 
-.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings clean
+.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area clean
 
 all: ctrl
 
@@ -33,6 +33,21 @@ sweep-diode: ctrl
 	signoff sim $(CONFIG) ac_cd noise_cd --corner tt,ss,ff,sf,fs --at cd=0,1e-12,2e-12,3e-12,4e-12 > build/sweep_diode.log || true
 	{ echo "# Written by make sweep-diode with the core extracted, $$(date -u +%F)"; grep -E '^(ac_cd|noise_cd) ' build/sweep_diode.log; } > doc/sweep_diode.txt
 	grep -q '^ac_cd ' doc/sweep_diode.txt
+
+noise-budget: ctrl layout
+	mkdir -p build
+	signoff sim $(CONFIG) noise_budget --corner tt,ss,ff,sf,fs --schematic > build/noise_budget.log
+	$(PYTHON) doc/noise_budget_table.py build/noise_budget.log doc/noise_budget.md "$$(date -u +%F)"
+
+plots: ctrl layout
+	signoff sim $(CONFIG) ac --corner tt,ss,ff,sf,fs --samples 0
+	signoff sim $(CONFIG) pulse --corner tt --samples 0
+	signoff sim $(CONFIG) wake --corner tt --samples 0
+	$(PYTHON) doc/plot_datasheet.py build/signoff doc/plots
+
+area: ctrl layout
+	{ echo "# Written by make area from build/gds/etaclamp_core.gds and the schematics, $$(date -u +%F)"; \
+	  $(PYTHON) doc/area_estimate.py build/gds/etaclamp_core.gds build/ctrl/stat.txt; } > doc/area_estimate.txt
 
 crossings: ctrl
 	$(PYTHON) benches/crossings.py $(CROSSINGS)

@@ -6,6 +6,10 @@ vsense sense 0 dc {0.46*vdd}
 xlim in sense vdd vdd 0 etaclamp_limiter
 
 .control
+op
+let clamp_n_junction_ff = 1e15*@m.xlim.xmcn.msky130_fd_pr__nfet_01v8[capbs]
+let clamp_p_junction_ff = 1e15*@m.xlim.xmcp.msky130_fd_pr__pfet_01v8[capbs]
+print clamp_n_junction_ff clamp_p_junction_ff
 ac lin 1 40meg 40meg
 let limiter_cin_ff = 1e15*imag(-i(vin))/(2*pi*40e6)
 let limiter_gamma = 2*limiter_cin_ff*1e-15/3.45e-12

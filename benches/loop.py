@@ -1,7 +1,11 @@
-"""Phase margins of the LNA feedback loop and of the limiter loop, by Tian's two-run probe.
+"""Phase margins of the LNA loop and of the limiter loop on the extracted core, by Tian's two-run probe.
 
-The LNA loop closes inside etaclamp_lna, so a copy of that subcircuit is made with Rf and
-Cf returned to a separate node, and the probe is placed between it and the output.
+Every loop of etaclamp_core closes through the LNA inverter's gates, so we cut there. A copy of
+the extracted core has the MOS gates on in moved to a port of their own, and the probe sits
+between in and that port. The LNA case has the limiter idle. In the limiter cases a DC shift on
+the restore followers' gates sets one of them carrying the hold current, and the probe sees the
+LNA loop and the follower loop together, which is what the circuit does while it holds the
+input after a pulse.
 """
 
 import os
@@ -15,18 +19,30 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-FOLDER = Path(os.environ["SIGNOFF_DIR"])
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
-HEADER = Path(os.environ["SIGNOFF_HEADER"])
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "fdll914b.lib"
 HOLD_UA = (1, 2.5, 10, 20, 100)
 BISECTION_STEPS = 24
 
-# Restore follower under test and the hold source of each side. On the n side ihold
-# draws the current out of the input and xmfn must source it, on the p side ihold
-# pushes it in and xmfp must sink it.
-SIDES = {"n": ("xmfn", "ihold in 0", 1), "p": ("xmfp", "ihold 0 in", -1)}
+# New ports of the probe copy: the inverter's gates, the followers' gates and their rail ends
+PROBE_PORTS = ("probe_gate", "probe_sense", "probe_rail_n", "probe_rail_p")
+FOLLOWER_RAILS = {"n": ("vdd", "probe_rail_n"), "p": ("vss", "probe_rail_p")}
+
+# Ammeter of the follower under test and the hold source of each side. On the n side ihold
+# draws the current out of the input and the n follower must source it from vdd, on the p
+# side ihold pushes it in and the p follower must sink it to vss.
+SIDES = {"n": ("vrail_n", "ihold in 0", 1), "p": ("vrail_p", "ihold 0 in", -1)}
+
+# Both followers' gates follow lna_out through vsense, whose DC is the bisection's shift. The
+# extraction renumbers the devices, so the 0 V sources vrail_n and vrail_p read the followers'
+# currents instead of @m vectors.
+PROBED_CORE = """xcore in lna_out en en_n vdd 0 probe_x sense rail_n rail_p etaclamp_core_probe
+vprobe probe_x in dc 0 ac 1
+iprobe 0 probe_x dc 0 ac 0
+vsense sense lna_out dc 0
+vrail_n vdd rail_n dc 0
+vrail_p rail_p 0 dc 0
+"""
 
 
 def coupling_parameters(text):
@@ -40,7 +56,7 @@ def coupling_parameters(text):
 
 def wire_loads(text):
     """The estimated wire loads of etaclamp_top, on the nets of the loop decks."""
-    # The loop decks place the blocks without etaclamp_top, so its buffered enable en_i
+    # The loop decks place the core without etaclamp_top, so its buffered enable en_i
     # is the bench's en here.
     renamed = {"en_i": "en", "vss": "0"}
     known = {"in", "lna_out", "en", "en_n", "vbn", "vbp", "ready_b", "0"}
@@ -64,68 +80,180 @@ def wire_loads(text):
     return "\n".join(lines) + "\n"
 
 
-SURROUNDINGS = f"""
-.include "{FIXTURE}"
-{coupling_parameters((ROOT / "benches" / "environment.inc").read_text())}
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-venable ena 0 {{vdd}}
-ren ena enb 1k
-xenbuf enb 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
-xeninv enb 0 0 vbench vbench en_n sky130_fd_sc_hd__inv_2
-dpair1 0 xd fdll914b
-dpair2 xd 0 fdll914b
-ctx xd emf 2.2p
-rtx xd 0 30k
-chv xd in {{chv}}
-chvpar in 0 {{kappa*chv}}
-xbias en en_n vbn vbp ready_b vdd 0 etaclamp_bias
-xfol lna_out out vbn vbp en en_n vdd 0 etaclamp_follower
-cblock out load 1n
-rload load 0 50
-{wire_loads((ROOT / "spice" / "etaclamp_top.spice").read_text())}"""
-
-
-def probe_copy(text):
-    """etaclamp_lna with its feedback elements moved from out to a new port fb."""
-    found = re.search(r"(?ims)^\.subckt\s+etaclamp_lna\s+(.*?)$(.*?)^\.ends", text)
-    if not found:
-        raise SystemExit("loop: no .subckt etaclamp_lna in the netlist")
-    ports, body = found[1].split(), found[2]
-    if ports[:2] != ["in", "out"]:
-        raise SystemExit(f"loop: etaclamp_lna ports are {ports}, expected in and out first")
-    moved = 0
+def subcircuit(text, name):
+    """Ports and element lines (as word lists, continuations joined) of .subckt NAME in TEXT."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{name}\b(.*?)$(.*?)^\.ends\b", text)
+    if len(found) != 1:
+        raise SystemExit(f"loop: expected one .subckt {name}, found {len(found)}")
+    ports, body = found[0]
     lines = []
-    for line in body.split("\n"):
-        words = line.split()
-        passive = len(words) > 3 and re.search(r"res_high_po|cap_mim", line)
-        if passive and {"in", "out"} <= set(words[1:3]):
-            words = [words[0]] + ["fb" if node == "out" else node for node in words[1:3]] + words[3:]
-            moved += 1
-        lines.append(" ".join(words))
-    if moved != 2:
-        raise SystemExit(f"loop: found {moved} feedback elements between in and out, expected Rf and Cf")
-    return f".subckt etaclamp_lna_probe {' '.join(ports)} fb\n" + "\n".join(lines) + "\n.ends etaclamp_lna_probe\n"
+    for line in body.splitlines():
+        stripped = line.split("$")[0].strip()
+        if not stripped or stripped[0] == "*":
+            continue
+        if stripped[0] == "+":
+            if not lines:
+                raise SystemExit(f"loop: .subckt {name} begins with a continuation line")
+            lines[-1] += stripped[1:].split()
+        else:
+            lines.append(stripped.split())
+    return [port.lower() for port in ports.split()], lines
 
 
-def grounded_copy(text):
-    """etaclamp_limiter with both clamp gates held at AC ground by large bench capacitors."""
-    found = re.search(r"(?ims)^\.subckt\s+etaclamp_limiter\s+(.*?)$(.*?)^\.ends", text)
-    if not found or not re.search(r"(?m)^\S+ \S+ gn ", found[2]) or not re.search(r"(?m)^\S+ \S+ gp ", found[2]):
-        raise SystemExit("loop: no etaclamp_limiter with clamp gates gn and gp in the netlist")
-    return (f".subckt etaclamp_limiter_grounded {found[1]}{found[2]}"
-            "cgrounded_n gn vss 1u\ncgrounded_p gp vdd 1u\n.ends etaclamp_limiter_grounded\n")
+def nets_of(words):
+    """The nets of one element line."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        named = [word for word in words[1:] if "=" not in word]
+        return [net.lower() for net in named[:-1]]
+    if kind == "m":
+        return [net.lower() for net in words[1:5]]
+    return [net.lower() for net in words[1:3]]
 
 
-def follower_current(text, follower):
-    """The vector of the drain current of restore follower FOLLOWER in limiter instance xlim."""
-    found = re.search(r"(?ims)^\.subckt\s+etaclamp_limiter\s.*?^\.ends", text)
-    if not found:
-        raise SystemExit("loop: no .subckt etaclamp_limiter in the netlist")
-    device = re.search(rf"(?im)^{follower}(?:\s+\S+){{4}}\s+(sky130_fd_pr__[np]fet\w*)\s", found[0])
-    if not device:
-        raise SystemExit(f"loop: no MOS {follower} in etaclamp_limiter")
-    return f"@m.xlim.{follower}.m{device[1].lower()}[id]"
+def mos(words):
+    """A kit MOS line as {model, drain, gate, source, l, width}, or None for any other element."""
+    if not words[0].lower().startswith("x") or len(words) < 6 or not re.fullmatch(r"(?i)sky130_fd_pr__[np]fet\w*", words[5]):
+        return None
+    values = {}
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise SystemExit(f"loop: {words[0]} has {word!r}, not KEY=NUMBER") from None
+    if "w" not in values or "l" not in values:
+        raise SystemExit(f"loop: {words[0]} has no w or no l")
+    drain, gate, source = (net.lower() for net in words[1:4])
+    return {"model": words[5].lower(), "drain": drain, "gate": gate, "source": source,
+            "l": values["l"], "width": values["w"] * values.get("m", 1)}
+
+
+def schematic_devices(folder):
+    """The MOS devices of the core's schematic, flattened onto the core's nets, each with its block."""
+    _, instances = subcircuit((folder / "etaclamp_core.spice").read_text(), "etaclamp_core")
+    devices = []
+    for words in instances:
+        block = words[-1].lower()
+        ports, lines = subcircuit((folder / f"{block}.spice").read_text(), block)
+        nets = [net.lower() for net in words[1:-1]]
+        if len(nets) != len(ports):
+            raise SystemExit(f"loop: {words[0]} has {len(nets)} nets for the {len(ports)} ports of {block}")
+        outer = dict(zip(ports, nets))
+        for line in lines:
+            device = mos(line)
+            if device:
+                for terminal in ("drain", "gate", "source"):
+                    device[terminal] = outer.get(device[terminal], f"{words[0].lower()}_{device[terminal]}")
+                devices.append(device | {"block": block})
+    return devices
+
+
+def widths(devices):
+    """Total width of DEVICES by model and length."""
+    total = {}
+    for device in devices:
+        key = (device["model"], round(device["l"], 4))
+        total[key] = total.get(key, 0) + device["width"]
+    return total
+
+
+def describe(total):
+    return ", ".join(f"{model} l={length:g} w={width:g}" for (model, length), width in sorted(total.items())) or "none"
+
+
+def check_widths(found, expected, what):
+    """Fail unless FOUND and EXPECTED hold the same models and lengths, with total widths within 1%."""
+    found, expected = widths(found), widths(expected)
+    if found.keys() != expected.keys() or any(abs(found[key] - expected[key]) > 0.01 * expected[key] for key in found):
+        raise SystemExit(f"loop: the MOS {what} are {describe(found)} in the extracted core, "
+                         f"but {describe(expected)} in the schematic")
+
+
+def extracted_core(text):
+    """Ports and lines of the extracted etaclamp_core, with in and lna_out whole."""
+    ports, lines = subcircuit(text, "etaclamp_core")
+    missing = {"in", "lna_out", "vdd", "vss"} - set(ports)
+    if missing:
+        raise SystemExit(f"loop: etaclamp_core has no port {', '.join(sorted(missing))}")
+    nets = {net for words in lines for net in nets_of(words)}
+
+    # With resistance extraction a net comes in pieces NET__*, and a gate on such a piece
+    # would stay on the wrong side of the cut.
+    pieces = sorted(net for net in nets if re.match(r"(in|lna_out)__", net))
+    if pieces:
+        raise SystemExit(f"loop: the extracted core has {', '.join(pieces)}, pieces of in or lna_out; "
+                         "the cut needs both nets whole")
+    taken = sorted(set(PROBE_PORTS) & (nets | set(ports)))
+    if taken:
+        raise SystemExit(f"loop: the extracted core already has a net {', '.join(taken)}")
+    return ports, lines
+
+
+def probe_core(text, schematic):
+    """etaclamp_core_probe, the extracted core with the inverter's gates on probe_gate, the
+    followers' gates on probe_sense and the followers' rail ends on probe_rail_n and probe_rail_p."""
+    ports, lines = extracted_core(text)
+    devices = [(index, mos(words)) for index, words in enumerate(lines)]
+    devices = [(index, device) for index, device in devices if device]
+
+    # inverter
+    inverter = [(index, device) for index, device in devices if device["gate"] == "in"]
+    if not inverter:
+        raise SystemExit("loop: no MOS in the extracted core has its gate on in")
+    check_widths([device for _, device in inverter], [device for device in schematic if device["gate"] == "in"],
+                 "with the gate on in")
+
+    # restore followers, told from the keepers by model and length
+    expected = [device for device in schematic if device["gate"] == "lna_out"]
+    followers = widths(device for device in expected if device["block"] == "etaclamp_limiter")
+    others = widths(device for device in expected if device["block"] != "etaclamp_limiter")
+    if not followers or followers.keys() & others.keys():
+        raise SystemExit(f"loop: the limiter's MOS with the gate on lna_out ({describe(followers)}) "
+                         f"cannot be told from the others ({describe(others)})")
+    on_output = [(index, device) for index, device in devices if device["gate"] == "lna_out"]
+    check_widths([device for _, device in on_output], expected, "with the gate on lna_out")
+
+    changed = {}
+    for index, _ in inverter:
+        changed[index] = {2: "probe_gate"}
+    for index, device in on_output:
+        if (device["model"], round(device["l"], 4)) not in followers:
+            continue
+        channel = re.search(r"__([np])fet", device["model"])[1]
+        rail, port = FOLLOWER_RAILS[channel]
+        ends = [position for position, net in ((1, device["drain"]), (3, device["source"])) if net == rail]
+        if len(ends) != 1:
+            raise SystemExit(f"loop: follower {lines[index][0]} has {len(ends)} ends on {rail}, expected one")
+        changed[index] = {2: "probe_sense", ends[0]: port}
+
+    body = []
+    for index, words in enumerate(lines):
+        words = list(words)
+        for position, net in changed.get(index, {}).items():
+            words[position] = net
+        body.append(" ".join(words))
+    return (f".subckt etaclamp_core_probe {' '.join(ports)} {' '.join(PROBE_PORTS)}\n"
+            + "\n".join(body) + "\n.ends etaclamp_core_probe\n")
+
+
+def grounded_core(text, schematic):
+    """etaclamp_core_grounded, the extracted core with both clamp gates held at AC ground by
+    large bench capacitors. The clamps are the MOS with a channel end on in."""
+    ports, lines = extracted_core(text)
+    clamps = [device for device in map(mos, lines) if device and "in" in (device["drain"], device["source"])]
+    check_widths(clamps, [device for device in schematic if "in" in (device["drain"], device["source"])],
+                 "with a channel end on in")
+    holders = []
+    for channel, rail in (("n", "vss"), ("p", "vdd")):
+        gates = {device["gate"] for device in clamps if re.search(rf"__{channel}fet", device["model"])}
+        if len(gates) != 1 or gates & set(ports):
+            raise SystemExit(f"loop: the {channel} clamps' gates are on {', '.join(sorted(gates)) or 'nothing'}, "
+                             "expected one inner net")
+        holders.append(f"cgrounded_{channel} {gates.pop()} {rail} 1u")
+    body = [" ".join(words) for words in lines] + holders
+    return (f".subckt etaclamp_core_grounded {' '.join(ports)}\n"
+            + "\n".join(body) + "\n.ends etaclamp_core_grounded\n")
 
 
 def probe_runs(name):
@@ -142,10 +270,9 @@ wrdata {name}_2.txt v(probe_x) i(vprobe)
 
 def limiter_control(cases, current, sign, span):
     """The .control block of one side, {name: hold in uA}: for each case a bisection of the
-    probe's DC until the follower carries the hold current, then the two probe runs there."""
-    # BSIM4's id is positive in normal conduction for both types, so the same test serves
-    # the sourcing NMOS and the sinking PMOS. The bisection vectors are made in the const
-    # plot before any analysis, where every later op plot still finds them.
+    DC shift in vsense until the follower carries the hold current, then the two probe runs there."""
+    # The bisection vectors are made in the const plot before any analysis, where every
+    # later op plot still finds them.
     lines = [".control", "set wr_singlescale", "set wr_vecnames",
              *(f"let {vector} = 0" for vector in ("target", "low", "high", "middle", "shift", "carried"))]
     for name, hold in cases.items():
@@ -158,7 +285,7 @@ let high = {span:g}
 repeat {BISECTION_STEPS}
   let middle = (low + high) / 2
   let shift = {sign} * middle
-  alter vprobe dc = $&shift
+  alter vsense dc = $&shift
   op
   let carried = {current}
   if carried < target
@@ -169,7 +296,7 @@ repeat {BISECTION_STEPS}
 end
 let middle = (low + high) / 2
 let shift = {sign} * middle
-alter vprobe dc = $&shift
+alter vsense dc = $&shift
 op
 let carried = {current}
 wrdata {name}_op.txt shift carried v(in) v(lna_out)
@@ -233,81 +360,86 @@ def simulate(name, body, tables):
         raise SystemExit(f"loop: ngspice failed on {name} ({reason}); see {FOLDER / (name + '.log')}")
 
 
-def gain_40mhz(name, limiter, extra=""):
+def gain_40mhz(name, core, extra=""):
     """Chain gain in dB at 40 MHz from the echo EMF to the load."""
-    simulate(name, f"{extra}vemf emf 0 dc 0 ac 1\nxlna in lna_out en en_n vdd 0 etaclamp_lna\n"
-                   f"xlim in lna_out en vdd 0 {limiter}\n"
+    simulate(name, f"{extra}vemf emf 0 dc 0 ac 1\nxcore in lna_out en en_n vdd 0 {core}\n"
                    ".control\nset wr_singlescale\nset wr_vecnames\nac lin 1 40meg 40meg\n"
                    f"wrdata {name}.txt v(load)\n.endc\n", [f"{name}.txt"])
     table = measure.read_table(FOLDER / f"{name}.txt")
     return measure.gain_db(measure.column(table, "v(load)")[0])
 
 
-def run(name, body):
-    """Two ac runs of one probe, returned as (frequency, T)."""
-    control = f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{probe_runs(name)}.endc
-"""
-    simulate(name, f"vemf emf 0 0\n{body}{control}", [f"{name}_1.txt", f"{name}_2.txt"])
+def tian_loop(name):
+    """T of the two probe tables of NAME."""
     first = measure.read_table(FOLDER / f"{name}_1.txt")
     second = measure.read_table(FOLDER / f"{name}_2.txt")
-    frequency = measure.column(first, "frequency").real
     loop = measure.loop_gain_tian(measure.column(first, "v(probe_x)"), measure.column(first, "i(vprobe)"),
                                   measure.column(second, "v(probe_x)"), measure.column(second, "i(vprobe)"))
-    return frequency, loop
+    return measure.column(first, "frequency").real, loop
 
 
-# Cf with the clamps' reflected Cgd: the chain with the clamp gates held at AC ground
-live = gain_40mhz("gates_live", "etaclamp_limiter")
-grounded = gain_40mhz("gates_grounded", "etaclamp_limiter_grounded", grounded_copy(NETLIST.read_text()))
-print(f"gates_grounded_delta_db = {grounded - live:.4f}")
+if __name__ == "__main__":
+    FOLDER = Path(os.environ["SIGNOFF_DIR"])
+    NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+    HEADER = Path(os.environ["SIGNOFF_HEADER"])
+    SURROUNDINGS = f"""
+.include "{FIXTURE}"
+{coupling_parameters((ROOT / "benches" / "environment.inc").read_text())}
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+venable ena 0 {{vdd}}
+ren ena enb 1k
+xenbuf enb 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
+xeninv enb 0 0 vbench vbench en_n sky130_fd_sc_hd__inv_2
+dpair1 0 xd fdll914b
+dpair2 xd 0 fdll914b
+ctx xd emf 2.2p
+rtx xd 0 30k
+chv xd in {{chv}}
+chvpar in 0 {{kappa*chv}}
+xbias en en_n vbn vbp ready_b vdd 0 etaclamp_bias
+xfol lna_out out vbn vbp en en_n vdd 0 etaclamp_follower
+cblock out load 1n
+rload load 0 50
+{wire_loads((ROOT / "spice" / "etaclamp_top.spice").read_text())}"""
+    netlist = NETLIST.read_text()
+    schematic = schematic_devices(ROOT / "spice")
+    probed = probe_core(netlist, schematic)
 
-# LNA loop, limiter idle
-lna = probe_copy(NETLIST.read_text())
-frequency, loop = run("lna", lna + """
-xlna in lna_out en en_n vdd 0 probe_x etaclamp_lna_probe
-vprobe probe_x lna_out dc 0 ac 1
-iprobe 0 probe_x dc 0 ac 0
-xlim in lna_out en vdd 0 etaclamp_limiter
-""")
-print(f"lna_pm_deg = {measure.phase_margin_deg(frequency, loop):.2f}")
-print(f"lna_loop_100khz = {abs(loop[0]):.4g}")
+    # Cf with the clamps' reflected Cgd: the chain with the clamp gates held at AC ground
+    live = gain_40mhz("gates_live", "etaclamp_core")
+    grounded = gain_40mhz("gates_grounded", "etaclamp_core_grounded", grounded_core(netlist, schematic))
+    print(f"gates_grounded_delta_db = {grounded - live:.4f}")
 
-# limiter loop, cut between the LNA output and sense, each restore follower set conducting
-# by the probe's DC so that Rf carries almost none of the hold current
-limiter = NETLIST.read_text()
+    # LNA loop, limiter idle
+    simulate("lna", f"vemf emf 0 0\n{probed}{PROBED_CORE}.control\nset wr_singlescale\nset wr_vecnames\n"
+                    f"{probe_runs('lna')}.endc\n", ["lna_1.txt", "lna_2.txt"])
+    frequency, loop = tian_loop("lna")
+    print(f"lna_pm_deg = {measure.phase_margin_deg(frequency, loop):.2f}")
+    print(f"lna_loop_100khz = {abs(loop[0]):.4g}")
 
-# At 100 uA and ss the p follower needs sense about 2 V below the LNA output, so the
-# bisection spans two supplies.
-span = 2 * float(os.environ["SIGNOFF_VDD"])
-cases = {}
-for side, (follower, hold_source, sign) in SIDES.items():
-    current = follower_current(limiter, follower)
-    holds = {f"limiter_{side}_{hold:g}ua".replace(".", "p"): hold for hold in HOLD_UA}
-    tables = [f"{name}{suffix}.txt" for name in holds for suffix in ("_op", "_1", "_2")]
-    simulate(f"limiter_{side}", f"""vemf emf 0 0
-xlna in lna_out en en_n vdd 0 etaclamp_lna
-vprobe probe_x lna_out dc 0 ac 1
-iprobe 0 probe_x dc 0 ac 0
-xlim in probe_x en vdd 0 etaclamp_limiter
-{hold_source} dc 0
-{limiter_control(holds, current, sign, span)}""", tables)
+    # limiter loop, each restore follower set conducting by the shift of its gates so that
+    # Rf carries almost none of the hold current
+    # The probe's own DC can't do this, because lna_out then drives Rf as hard as the
+    # follower. Even with lna_out at vdd the n follower carried 1% of 1 uA and 49% of 10 uA at tt.
+    # At 100 uA and ss the p follower needs its gate about 2 V below the LNA output, so the
+    # bisection spans two supplies.
+    span = 2 * float(os.environ["SIGNOFF_VDD"])
+    cases = {}
+    for side, (ammeter, hold_source, sign) in SIDES.items():
+        holds = {f"limiter_{side}_{hold:g}ua".replace(".", "p"): hold for hold in HOLD_UA}
+        tables = [f"{name}{suffix}.txt" for name in holds for suffix in ("_op", "_1", "_2")]
+        simulate(f"limiter_{side}", f"vemf emf 0 0\n{probed}{PROBED_CORE}{hold_source} dc 0\n"
+                                    f"{limiter_control(holds, f'i({ammeter})', sign, span)}", tables)
 
-    for name, hold in holds.items():
-        point = measure.read_table(FOLDER / f"{name}_op.txt")
-        first = measure.read_table(FOLDER / f"{name}_1.txt")
-        second = measure.read_table(FOLDER / f"{name}_2.txt")
-        loop = measure.loop_gain_tian(measure.column(first, "v(probe_x)"), measure.column(first, "i(vprobe)"),
-                                      measure.column(second, "v(probe_x)"), measure.column(second, "i(vprobe)"))
-        share = float(measure.column(point, "carried")[0]) / (hold * 1e-6)
-        cases[name] = (share, measure.column(first, "frequency").real, loop)
-        print(f"{name}_vshift_v = {float(measure.column(point, 'shift')[0]):.4f}")
+        for name, hold in holds.items():
+            point = measure.read_table(FOLDER / f"{name}_op.txt")
+            share = float(measure.column(point, "carried")[0]) / (hold * 1e-6)
+            cases[name] = (share, *tian_loop(name))
+            print(f"{name}_vshift_v = {float(measure.column(point, 'shift')[0]):.4f}")
 
-figures, void = limiter_figures(cases)
-for figure, value in figures.items():
-    print(f"{figure} = {value:.{3 if figure.endswith('_share') else 2}f}")
-if void:
-    raise SystemExit("loop: limiter cases void\n" + "\n".join(void))
+    figures, void = limiter_figures(cases)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.{3 if figure.endswith('_share') else 2}f}")
+    if void:
+        raise SystemExit("loop: limiter cases void\n" + "\n".join(void))

@@ -400,6 +400,20 @@ def _wrap_deg(angle):
 
 # Figures
 
+def rise_time_after(time, signal, level, start):
+    """Time from `start` until `signal` first rises through `level`, by linear interpolation."""
+    time, signal = _waveform(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s is outside the record")
+    after = time >= start
+    above = np.nonzero(after[1:] & (signal[:-1] < level) & (signal[1:] >= level))[0]
+    if above.size == 0:
+        raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
+    k = above[0]
+    crossing = time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+    return float(crossing - start)
+
+
 def worst(values, sense):
     """The smallest (sense "min") or largest ("max") of a list of figures."""
     if sense not in ("min", "max"):

@@ -33,6 +33,9 @@ window = time_plus > time_plus[-1] - 300e-9
 current = -measure.column(plus, "i(vdd)").real
 power = VDD * np.trapezoid(current[window], time_plus[window]) / (time_plus[window][-1] - time_plus[window][0])
 
+ready = measure.rise_time_after(time_plus, measure.column(plus, "v(ready)").real, VDD / 2, enable)
+
 print(f"settle_ns = {settle * 1e9:.2f}")
+print(f"ready_ns = {ready * 1e9:.2f}")
 print(f"wake_end_error_db = {end_error:.4f}")
 print(f"power_mw = {power * 1e3:.4f}")

@@ -15,7 +15,7 @@ set wr_vecnames
 alterparam tone = 1
 reset
 tran 100p 2u 0 200p
-wrdata wake1.txt v(load) i(vdd)
+wrdata wake1.txt v(load) i(vdd) v(ready)
 destroy all
 alterparam tone = -1
 reset

@@ -18,13 +18,14 @@ yosys abc -liberty $lib -dont_use *lpflow* -dont_use *probe*
 yosys opt_clean -purge
 
 # Switch drivers
-# The switch gates on en_i and en_n add up to a few pF. We buffer the en_i
-# feedthrough with buf_8 and swap the inverter that abc picks for en_n for inv_8.
+# The switch gates take 0.41 pF on en_i and 1.0 pF on en_n. We buffer the en_i
+# feedthrough with buf_8 and swap the inverter that abc picks for en_n for inv_16, whose
+# 1.13 pF limit at ss_100C_1v60 covers en_n with its wire, where inv_8 allows 0.66 pF.
 yosys insbuf -buf sky130_fd_sc_hd__buf_8 A X
 yosys select -assert-count 1 w:en_n %ci1 t:sky130_fd_sc_hd__inv_* t:sky130_fd_sc_hd__clkinv_* %u %i
-yosys chtype -set sky130_fd_sc_hd__inv_8 w:en_n %ci1 t:sky130_fd_sc_hd__inv_* t:sky130_fd_sc_hd__clkinv_* %u %i
+yosys chtype -set sky130_fd_sc_hd__inv_16 w:en_n %ci1 t:sky130_fd_sc_hd__inv_* t:sky130_fd_sc_hd__clkinv_* %u %i
 yosys select -assert-count 1 w:en_i %ci1 t:sky130_fd_sc_hd__buf_8 %i
-yosys select -assert-count 1 w:en_n %ci1 t:sky130_fd_sc_hd__inv_8 %i
+yosys select -assert-count 1 w:en_n %ci1 t:sky130_fd_sc_hd__inv_16 %i
 
 # Checks and outputs
 yosys check -assert

@@ -367,3 +367,26 @@ def test_inverted_pair_cancels_baseline_and_keeps_sign():
 def test_inverted_pair_needs_overlap():
     with pytest.raises(MeasureError):
         measure.inverted_pair([0, 1e-9], [0, 1], [2e-9, 3e-9], [0, 1], 50e-12)
+
+
+# Rise through a level
+
+@pytest.mark.parametrize("start, expected", [(0.0, 60e-9), (20e-9, 40e-9)])
+def test_rise_time_of_a_ramp(start, expected):
+    time = np.linspace(0, 200e-9, 2001)
+    ramp = np.clip((time - 50e-9) / 20e-9, 0, 1) * 1.8
+    assert measure.rise_time_after(time, ramp, 0.9, start) == pytest.approx(expected, abs=1e-12)
+
+
+def test_rise_time_skips_an_earlier_rise_and_a_fall():
+    time = np.linspace(0, 300e-9, 3001)
+    pulse = np.where((time > 20e-9) & (time < 40e-9), 1.8, 0.0) + np.where(time > 150e-9, 1.8, 0.0)
+    assert measure.rise_time_after(time, pulse, 0.9, 50e-9) == pytest.approx(100e-9, abs=0.2e-9)
+
+
+def test_rise_time_rejects_no_rise_or_bad_start():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.rise_time_after(time, np.zeros_like(time), 0.9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.rise_time_after(time, time * 1e7, 0.9, 200e-9)

@@ -1,6 +1,5 @@
 """Known-answer and bad-input tests for the post scripts of the benches."""
 
-import ast
 import os
 import re
 import shutil
@@ -178,6 +177,9 @@ ENABLE = 200e-9
 WAKE_VDD = 1.98
 
 
+READY_DELAY = 55e-9
+
+
 def write_wake(folder, delay, settled_ma=2.5, enable=ENABLE, tone_mv=1.0, drift=None):
     # The .ac gain in the log puts the settled tone at 2 mV; with drift, the tone creeps
     # up to it from 0.4 of it with that time constant
@@ -193,7 +195,10 @@ def write_wake(folder, delay, settled_ma=2.5, enable=ENABLE, tone_mv=1.0, drift=
         # ngspice gives the supply current as negative while vdd delivers power
         current = -levels(time, settled_ma * 1e-3, [(0.0, enable, 1e-6), (enable, 1.68e-6, 8e-3)])
         current += 0.4e-3 * np.sin(2 * np.pi * TONE * time)
-        write_table(folder / f"wake{run}.txt", {"time": time, "v(load)": baseline + sign * tone, "i(vdd)": current})
+        columns = {"time": time, "v(load)": baseline + sign * tone, "i(vdd)": current}
+        if run == 1:
+            columns["v(ready)"] = WAKE_VDD * np.clip((time - enable - READY_DELAY) / 2e-9 + 0.5, 0, 1)
+        write_table(folder / f"wake{run}.txt", columns)
 
 
 # post_frame
@@ -370,6 +375,7 @@ def test_wake_settle_and_power(runs, case, settle, end_error_db):
         assert result["settle_ns"] == np.inf
     assert result["wake_end_error_db"] == pytest.approx(end_error_db, abs=0.02)
     assert result["power_mw"] == pytest.approx(WAKE_VDD * 2.5, abs=0.01)
+    assert result["ready_ns"] == pytest.approx(READY_DELAY * 1e9, abs=0.5)
 
 
 @pytest.mark.parametrize("case", ["pulse_off forward", "pulse_off reversed"])
@@ -396,123 +402,125 @@ def test_bad_table_fails(runs, case):
     assert case.split()[0] in stderr
 
 
-# loop.probe_copy
+# loop: the probe copy of the extracted core
 
-def loop_function(name, **names):
-    # Importing loop.py would run ngspice, so the function alone is compiled from its source,
-    # with the module names that it uses given here
-    path = ROOT / "benches" / "loop.py"
-    tree = ast.parse(path.read_text(), filename=str(path))
-    found = [node for node in tree.body if isinstance(node, ast.FunctionDef) and node.name == name]
-    assert len(found) == 1, f"no {name} in benches/loop.py"
-    namespace = {"re": re, **names}
-    exec(compile(ast.Module(body=found, type_ignores=[]), str(path), "exec"), namespace)
-    return namespace[name]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+CASES_FOLDER = ROOT / "tests" / "cases"
+EXTRACTED = (CASES_FOLDER / "loop_core_extracted.spice").read_text()
 
 
 @pytest.fixture(scope="module")
-def probe_copy():
-    return loop_function("probe_copy")
-
-
-RF = "xrf out in vss sky130_fd_pr__res_high_po w=0.35 l=140"
-CF = "xcf out in sky130_fd_pr__cap_mim_m3_1 w=5 l=5"
-
-# The follower also has ports in and out, and a capacitor between them here
-FOLLOWER = """\
-.subckt etaclamp_follower in out vbn vbp en en_n vdd vss
-xr3 src out vss sky130_fd_pr__res_high_po w=5.73 l=0.6  $ 107 ohm each
-xcx in out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends etaclamp_follower
-"""
-
-
-def lna(feedback=(RF, CF), ports="in out en en_n vdd vss", name="etaclamp_lna"):
-    lines = [
-        f".subckt {name} {ports}",
-        "",
-        "* inverter",
-        "xmn out in nsrc vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12",
-        "xmp out in psrc vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=18",
-        "xmfoot nsrc en vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10",
-        "xmhead psrc en_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30",
-        "",
-        "* feedback",
-        *feedback,
-        "xkn1 out out kn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20",
-        f".ends {name}",
-    ]
-    return "\n".join(lines) + "\n"
+def schematic():
+    return loop.schematic_devices(ROOT / "spice")
 
 
 def elements(text):
     return [line.split() for line in text.splitlines() if line.strip() and line.strip()[0] not in "*.+"]
 
 
-@pytest.mark.parametrize("rf, rf_moved", [
-    (RF, "xrf fb in vss sky130_fd_pr__res_high_po w=0.35 l=140"),
-    ("xrf in out vss sky130_fd_pr__res_high_po w=0.35 l=140", "xrf in fb vss sky130_fd_pr__res_high_po w=0.35 l=140"),
-], ids=["out to in", "in to out"])
-def test_probe_copy_moves_rf_and_cf(probe_copy, rf, rf_moved):
-    original = lna((rf, CF))
-    copy = probe_copy(FOLLOWER + original + FOLLOWER.replace("follower", "spare"))
-    lines = copy.splitlines()
-    assert lines[0].split() == ".subckt etaclamp_lna_probe in out en en_n vdd vss fb".split()
-    assert lines[-1] == ".ends etaclamp_lna_probe"
-
-    moved = {"xrf": rf_moved.split(), "xcf": "xcf fb in sky130_fd_pr__cap_mim_m3_1 w=5 l=5".split()}
-    expected = [moved.get(words[0], words) for words in elements(original)]
-    assert elements(copy) == expected
+def core_lines(text, name):
+    return [" ".join(words) for words in loop.subcircuit(text, name)[1]]
 
 
-def test_probe_copy_of_library_cell(probe_copy):
-    original = elements((ROOT / "spice" / "etaclamp_lna.spice").read_text())
-    copy = elements(probe_copy((ROOT / "spice" / "etaclamp_lna.spice").read_text()))
-    assert len(copy) == len(original)
-    changed = [(before, after) for before, after in zip(original, copy) if before != after]
-    assert [before[0] for before, _ in changed] == ["xrf", "xcf"]
-    for before, after in changed:
-        assert after == [before[0]] + ["fb" if node == "out" else node for node in before[1:3]] + before[3:]
+def test_schematic_devices_of_the_core(schematic):
+    gates = {(device["block"], device["model"], device["l"]): device["width"] for device in schematic if device["gate"] == "in"}
+    assert gates == {("etaclamp_lna", "sky130_fd_pr__nfet_01v8_lvt", 0.5): 120,
+                     ("etaclamp_lna", "sky130_fd_pr__pfet_01v8_lvt", 0.5): 180}
+    followers = [device for device in schematic if device["gate"] == "lna_out" and device["block"] == "etaclamp_limiter"]
+    assert sorted((device["drain"], device["source"], device["width"]) for device in followers) == [
+        ("vdd", "xlim_fn", 8), ("vss", "xlim_fp", 16)]
+    clamps = [device for device in schematic if device["source"] == "in"]
+    assert sorted((device["gate"], device["width"]) for device in clamps) == [("xlim_gn", 300), ("xlim_gp", 1000)]
 
 
-@pytest.mark.parametrize("netlist, message", [
-    (FOLLOWER, "no .subckt etaclamp_lna"),
-    (FOLLOWER + lna(name="etaclamp_lna_spare"), "no .subckt etaclamp_lna"),
-    (lna((RF,)), "found 1 feedback"),
-    (lna((CF,)), "found 1 feedback"),
-    (lna((RF, RF.replace("xrf", "xrf2"), CF)), "found 3 feedback"),
-    (lna(()), "found 0 feedback"),
-    (lna(ports="out in en en_n vdd vss"), "ports"),
-], ids=["no lna", "renamed lna", "rf only", "cf only", "rf twice", "no feedback", "ports swapped"])
-def test_probe_copy_rejects(probe_copy, netlist, message):
+def test_probe_core_moves_gates_and_rail_ends(schematic):
+    copy = loop.probe_core("* other cells\n" + EXTRACTED, schematic)
+    assert copy.splitlines()[0] == (".subckt etaclamp_core_probe in lna_out en en_n vdd vss "
+                                    "probe_gate probe_sense probe_rail_n probe_rail_p")
+    assert copy.splitlines()[-1] == ".ends etaclamp_core_probe"
+    before = core_lines(EXTRACTED, "etaclamp_core")
+    after = core_lines(copy, "etaclamp_core_probe")
+    assert len(after) == len(before)
+    changed = {words.split()[0]: (words.split(), moved.split()) for words, moved in zip(before, after) if words != moved}
+    assert sorted(changed, key=lambda name: int(name[1:])) == [f"X{index}" for index in (0, 1, 2, 3, 4, 11, 12, 13, 14)]
+    for name in ("X0", "X1", "X2", "X3", "X4"):
+        words, moved = changed[name]
+        assert moved == words[:2] + ["probe_gate"] + words[3:]
+    assert changed["X11"][1][1:4] == ["probe_rail_n", "probe_sense", "net_20_5"]
+    assert changed["X12"][1][1:4] == ["net_20_5", "probe_sense", "probe_rail_n"]
+    assert changed["X13"][1][1:4] == ["net_20_8", "probe_sense", "probe_rail_p"]
+    assert changed["X14"][1][1:4] == ["probe_rail_p", "probe_sense", "net_20_8"]
+
+
+def finger(name, width):
+    return lambda text: re.sub(rf"(?m)^({name} .*) w=\S+", rf"\1 w={width}", text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("etaclamp_core", "etaclamp_spare"), "expected one .subckt etaclamp_core, found 0"),
+    (lambda text: text + text, "expected one .subckt etaclamp_core, found 2"),
+    (lambda text: text.replace(" lna_out en en_n vdd vss\n", " out en en_n vdd vss\n", 1), "no port lna_out"),
+    (lambda text: re.sub(r"(?m)^(X\d+ \S+) in ", r"\1 net_4_1 ", text), "gate on in"),
+    (lambda text: text.replace("X0 net_4_10 in ", "X0 net_4_10 in__1 "), "in__1, pieces of in or lna_out"),
+    (lambda text: text.replace("X13 net_20_8 lna_out ", "X13 net_20_8 lna_out__2 "), "lna_out__2"),
+    (finger("X1", 30), "gate on in are sky130_fd_pr__nfet_01v8_lvt l=0.5 w=90, sky130_fd_pr__pfet_01v8_lvt l=0.5 w=180 in"),
+    (lambda text: text.replace("X3 lna_out in net_4_20 vdd sky130_fd_pr__pfet_01v8_lvt", "X3 lna_out in net_4_20 vdd sky130_fd_pr__pfet_01v8"),
+     "sky130_fd_pr__pfet_01v8 l=0.5 w=60, sky130_fd_pr__pfet_01v8_lvt l=0.5 w=120"),
+    (finger("X12", 2), "with the gate on lna_out"),
+    (lambda text: text.replace("X12 net_20_5 lna_out vdd", "X12 net_20_5 lna_out net_20_6"), "follower X12 has 0 ends on vdd"),
+    (lambda text: text.replace("X14 vss lna_out net_20_8", "X14 vss lna_out vss"), "follower X14 has 2 ends on vss"),
+    (lambda text: text.replace("net_9_40", "probe_sense"), "already has a net probe_sense"),
+    (lambda text: text.replace("w=0.42 l=20", "w=0.42u l=20"), "'w=0.42u', not KEY=NUMBER"),
+    (lambda text: text.replace("\n+ w=60 l=0.5", ""), "X4 has no w or no l"),
+], ids=["no core", "two cores", "no lna_out", "no gate on in", "piece of in", "piece of lna_out", "narrow finger",
+        "wrong model", "narrow follower", "follower off the rail", "follower shorted", "port taken", "garbled width",
+        "no width"])
+def test_probe_core_rejects(schematic, change, message):
     with pytest.raises(SystemExit, match=re.escape(message)):
-        probe_copy(netlist)
+        loop.probe_core(change(EXTRACTED), schematic)
 
 
-# loop.grounded_copy
+def test_probe_core_needs_followers_told_from_keepers(tmp_path):
+    for name in ("etaclamp_core", "etaclamp_lna"):
+        shutil.copy(ROOT / "spice" / f"{name}.spice", tmp_path)
+    # followers drawn at the keepers' length
+    limiter = (ROOT / "spice" / "etaclamp_limiter.spice").read_text()
+    (tmp_path / "etaclamp_limiter.spice").write_text(limiter.replace("w=8 l=0.15", "w=8 l=20"))
+    with pytest.raises(SystemExit, match="cannot be told from the others"):
+        loop.probe_core(EXTRACTED, loop.schematic_devices(tmp_path))
 
-def test_grounded_copy_holds_both_gates():
-    grounded_copy = loop_function("grounded_copy")
-    copy = grounded_copy((ROOT / "spice" / "etaclamp_limiter.spice").read_text())
-    assert copy.startswith(".subckt etaclamp_limiter_grounded in sense en vdd vss")
-    assert re.search(r"(?m)^cgrounded_n gn vss 1u$", copy)
-    assert re.search(r"(?m)^cgrounded_p gp vdd 1u$", copy)
-    assert copy.count(".ends") == 1
+
+def test_schematic_devices_rejects_wrong_port_count(tmp_path):
+    for name in ("etaclamp_lna", "etaclamp_limiter"):
+        shutil.copy(ROOT / "spice" / f"{name}.spice", tmp_path)
+    core = (ROOT / "spice" / "etaclamp_core.spice").read_text()
+    (tmp_path / "etaclamp_core.spice").write_text(core.replace("xlim in lna_out en vdd", "xlim in lna_out vdd"))
+    with pytest.raises(SystemExit, match="xlim has 4 nets for the 5 ports of etaclamp_limiter"):
+        loop.schematic_devices(tmp_path)
 
 
-@pytest.mark.parametrize("netlist", [
-    ".subckt etaclamp_lna in out en en_n vdd vss\nxm out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n",
-    ".subckt etaclamp_limiter in sense en vdd vss\nxmcn in gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n",
-])
-def test_grounded_copy_rejects(netlist):
-    with pytest.raises(SystemExit):
-        loop_function("grounded_copy")(netlist)
+def test_grounded_core_holds_the_clamp_gates(schematic):
+    copy = loop.grounded_core(EXTRACTED, schematic)
+    assert copy.startswith(".subckt etaclamp_core_grounded in lna_out en en_n vdd vss\n")
+    lines = core_lines(copy, "etaclamp_core_grounded")
+    assert lines[:-2] == core_lines(EXTRACTED, "etaclamp_core")
+    assert lines[-2:] == ["cgrounded_n net_30_1 vss 1u", "cgrounded_p net_30_2 vdd 1u"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("X16 in net_30_1", "X16 in net_30_3"), "n clamps' gates are on net_30_1, net_30_3"),
+    (lambda text: text.replace("net_30_2", "vdd"), "p clamps' gates are on vdd"),
+    (finger("X18", 50), "with a channel end on in"),
+], ids=["two gates", "gate on a port", "narrow clamp"])
+def test_grounded_core_rejects(schematic, change, message):
+    with pytest.raises(SystemExit, match=re.escape(message)):
+        loop.grounded_core(change(EXTRACTED), schematic)
 
 
 # loop.failure
-
-CASES_FOLDER = ROOT / "tests" / "cases"
-
 
 def ngspice(deck, folder):
     shutil.copy(CASES_FOLDER / deck, folder)
@@ -529,7 +537,7 @@ def ngspice(deck, folder):
 ], ids=["clean", "table missing", "error with exit 0", "exit 1"])
 def test_failure_of_ngspice_runs(tmp_path, deck, tables, reason):
     returncode, log = ngspice(deck, tmp_path)
-    assert loop_function("failure")(returncode, log, tmp_path, tables) == reason
+    assert loop.failure(returncode, log, tmp_path, tables) == reason
 
 
 @pytest.mark.parametrize("line", [
@@ -542,12 +550,12 @@ def test_failure_of_ngspice_runs(tmp_path, deck, tables, reason):
 def test_failure_in_log_with_exit_0(tmp_path, line):
     (tmp_path / "lna_1.txt").write_text("frequency v(probe_x)\n1e5 1\n")
     log = f"Circuit: * lna\n\nNo. of Data Rows : 241\n{line}\nNote: Simulation executed from .control section\n"
-    assert loop_function("failure")(0, log, tmp_path, ["lna_1.txt"]) == line.strip()
+    assert loop.failure(0, log, tmp_path, ["lna_1.txt"]) == line.strip()
 
 
 def test_failure_of_empty_table(tmp_path):
     (tmp_path / "lna_1.txt").write_text("")
-    assert loop_function("failure")(0, "No. of Data Rows : 241\n", tmp_path, ["lna_1.txt"]) == "no table lna_1.txt"
+    assert loop.failure(0, "No. of Data Rows : 241\n", tmp_path, ["lna_1.txt"]) == "no table lna_1.txt"
 
 
 # loop.wire_loads and loop.coupling_parameters
@@ -559,7 +567,7 @@ def test_wire_loads_of_library_top():
     assert len(wires) >= 5
     renamed = {"en_i": "en", "vss": "0"}
     expected = [[name, renamed.get(plus, plus), renamed.get(minus, minus), value] for name, plus, minus, value in wires]
-    assert elements(loop_function("wire_loads")(text)) == expected
+    assert elements(loop.wire_loads(text)) == expected
 
 
 TOP = """\
@@ -577,7 +585,7 @@ CW_EN_I en_i vss 60f
 
 
 def test_wire_loads_renames_nets():
-    assert loop_function("wire_loads")(TOP) == "cw_lna_out lna_out 0 30f\nCW_EN_I en 0 60f\n"
+    assert loop.wire_loads(TOP) == "cw_lna_out lna_out 0 30f\nCW_EN_I en 0 60f\n"
 
 
 @pytest.mark.parametrize("text, message", [
@@ -588,21 +596,17 @@ def test_wire_loads_renames_nets():
 ], ids=["no top", "no wires", "extra word", "unknown net"])
 def test_wire_loads_rejects(text, message):
     with pytest.raises(SystemExit, match=re.escape(message)):
-        loop_function("wire_loads")(text)
+        loop.wire_loads(text)
 
 
 def test_coupling_parameters():
-    function = loop_function("coupling_parameters")
-    line = function((ROOT / "benches" / "environment.inc").read_text())
+    line = loop.coupling_parameters((ROOT / "benches" / "environment.inc").read_text())
     assert re.search(r"\bkappa=", line) and re.search(r"\bchv=", line)
     with pytest.raises(SystemExit, match="found 0"):
-        function(".param chv=3.45p\nchvpar in 0 0.5175p\n")
+        loop.coupling_parameters(".param chv=3.45p\nchvpar in 0 0.5175p\n")
 
 
 # loop.limiter_figures
-
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
 
 LOOP_FREQUENCY = np.logspace(5, 10, 201)
 
@@ -619,8 +623,7 @@ def single_pole(gain, pole):
 
 @pytest.fixture(scope="module")
 def limiter_figures():
-    return loop_function("limiter_figures", np=np, measure=measure)
-
+    return loop.limiter_figures
 
 def test_limiter_figures_of_a_normal_loop(limiter_figures):
     figures, void = limiter_figures({"limiter_n_10ua": (0.98, LOOP_FREQUENCY, delayed_integrator(50e6, 60))})
@@ -679,39 +682,33 @@ def test_limiter_figures_reject_garbled_loops(limiter_figures):
     assert limiter_figures({}) == ({}, ["no limiter cases"])
 
 
-# loop.follower_current and loop.limiter_control
-
-def test_follower_current_of_library_cell():
-    function = loop_function("follower_current")
-    text = (ROOT / "spice" / "etaclamp_limiter.spice").read_text()
-    assert function(text, "xmfn") == "@m.xlim.xmfn.msky130_fd_pr__nfet_01v8_lvt[id]"
-    assert function(text, "xmfp") == "@m.xlim.xmfp.msky130_fd_pr__pfet_01v8_lvt[id]"
-    with pytest.raises(SystemExit, match="no MOS xmfq"):
-        function(text, "xmfq")
-    with pytest.raises(SystemExit, match="no .subckt etaclamp_limiter"):
-        function(text.replace("etaclamp_limiter", "etaclamp_spare"), "xmfn")
-
+# loop.limiter_control
 
 def bisection(folder, deck, hold_line, cases, current, sign):
     # The kit-free loop of tests/cases with one side's control block, as loop.py builds it
-    control = loop_function("limiter_control", BISECTION_STEPS=24, probe_runs=loop_function("probe_runs"))(cases, current, sign, 3.6)
+    control = loop.limiter_control(cases, current, sign, 3.6)
     (folder / f"{deck}.sp").write_text((CASES_FOLDER / "loop_bisection.sp").read_text() + f"{hold_line} dc 0\n{control}.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     tables = [f"{name}{suffix}.txt" for name in cases for suffix in ("_op", "_1", "_2")]
-    assert loop_function("failure")(done.returncode, done.stdout + done.stderr, folder, tables) == ""
+    assert loop.failure(done.returncode, done.stdout + done.stderr, folder, tables) == ""
     results = {}
     for name in cases:
         point = measure.read_table(folder / f"{name}_op.txt")
         first, second = (measure.read_table(folder / f"{name}_{run}.txt") for run in (1, 2))
-        loop = measure.loop_gain_tian(first["v(probe_x)"], first["i(vprobe)"], second["v(probe_x)"], second["i(vprobe)"])
-        results[name] = {key: point[key][0] for key in ("shift", "carried", "v(in)", "v(lna_out)")} | {"loop": loop}
+        loop_gain = measure.loop_gain_tian(first["v(probe_x)"], first["i(vprobe)"], second["v(probe_x)"], second["i(vprobe)"])
+        results[name] = {key: point[key][0] for key in ("shift", "carried", "v(in)", "v(lna_out)")}
+        results[name] |= {"frequency": np.real(first["frequency"]), "loop": loop_gain}
     return results
 
 
+def gain_at(result, frequency):
+    return abs(result["loop"][np.argmin(np.abs(result["frequency"] - frequency))])
+
+
 @pytest.mark.parametrize("side, hold_line, current, sign", [
-    ("n", "ihold in 0", "@mfn[id]", 1),
-    ("p", "ihold 0 in", "@mfp[id]", -1),
+    ("n", "ihold in 0", "i(vrail_n)", 1),
+    ("p", "ihold 0 in", "i(vrail_p)", -1),
 ])
 def test_bisection_sets_the_follower_conducting(tmp_path, side, hold_line, current, sign):
     cases = {f"{side}_10ua": 10, f"{side}_2p5ua": 2.5}
@@ -722,7 +719,9 @@ def test_bisection_sets_the_follower_conducting(tmp_path, side, hold_line, curre
         assert 0.2 < sign * result["shift"] < 1.0
         assert result["v(lna_out)"] == pytest.approx(result["v(in)"], abs=1e-3)
         assert result["loop"][0].real > 1 and abs(result["loop"][0].imag) < 0.1 * result["loop"][0].real
-    assert abs(results[f"{side}_10ua"]["loop"][0]) > abs(results[f"{side}_2p5ua"]["loop"][0])
+    # At 10 MHz the follower's conductance, not Rf's, holds the input against cin, and more
+    # so at the higher current.
+    assert gain_at(results[f"{side}_10ua"], 10e6) > 1.4 * gain_at(results[f"{side}_2p5ua"], 10e6)
 
     # a case after another must match the same case run alone
     (tmp_path / "alone").mkdir()
@@ -731,5 +730,5 @@ def test_bisection_sets_the_follower_conducting(tmp_path, side, hold_line, curre
 
 
 def test_bisection_on_the_wrong_side_leaves_the_follower_off(tmp_path):
-    results = bisection(tmp_path, "wrong", "ihold 0 in", {"wrong_10ua": 10}, "@mfp[id]", 1)
+    results = bisection(tmp_path, "wrong", "ihold 0 in", {"wrong_10ua": 10}, "i(vrail_p)", 1)
     assert results["wrong_10ua"]["carried"] / 10e-6 < 0.01

@@ -210,12 +210,22 @@ sized from simulated values.
 **Parameter names.** ngspice takes `ln` and `sgn` as functions, so `.param ln=0.3` and a
 B source written with `sgn` fail to parse. We use whole names.
 
-**Loop probe.** The LNA loop closes inside `etaclamp_lna`, so `benches/loop.py` copies the
-subcircuit with `Rf` and `Cf` moved to a new port and puts the probe between that port and
-the output. The limiter stays connected, as in the macro. With the earlier limiter, whose
-gates conducted at idle, the LNA loop gain at 100 kHz was 0.46 at tt against 27 with the
-limiter removed. That was the circuit, not the probe, and it is 27 at tt with the second
-limiter.
+**Loop probe.** Every loop of the core passes through the LNA inverter's gates, so
+`benches/loop.py` cuts there. It finds the inverter, the restore followers and the clamps in
+the extracted core by how they connect to `in` and `lna_out`, checks their kinds and widths
+against the schematics, and writes a copy of the core with Tian's probe between `in` and the
+inverter's gates. The first version cut the schematic LNA between `Rf` and `Cf` and the
+output, which the extracted core does not allow.
+
+**Limiter cases from the gate cut.** With only the gate cut, the probe's DC cannot make a
+restore follower carry its hold current. Pushing the inverter's gates to about -2.2 V drove
+`lna_out` to vdd, and `Rf` still took most of the current, so at tt the n follower carried
+1% of 1 uA and 72% of 20 uA. The copy therefore also takes the followers' gates through a
+DC shift from `lna_out` and their rail ends through 0 V sources that read their currents,
+and the bisection moves that shift. The probe then sees the LNA loop and the follower loop
+together, as after a pulse. At fs the LNA loop gain at 100 kHz now reads 21.6 against 2.0
+with the old cut, because the old cut left the p follower's path from `lna_out` to `in`
+closed, and at fs that follower conducts slightly at rest.
 
 **Vectors after a second analysis.** A vector made in the noise plot is not visible after
 the following `ac`, so `noise.sp` prints it before switching plots.
