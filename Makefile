@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/etaclamp.toml
 
-.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area clean
+.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area model-records clean
 
 all: ctrl
 
@@ -48,6 +48,10 @@ plots: ctrl layout
 area: ctrl layout
 	{ echo "# Written by make area from build/gds/etaclamp_core.gds and the schematics, $$(date -u +%F)"; \
 	  $(PYTHON) doc/area_estimate.py build/gds/etaclamp_core.gds build/ctrl/stat.txt; } > doc/area_estimate.txt
+
+model-records: ctrl layout
+	signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 2
+	$(PYTHON) -m model.records --out doc --params $(foreach corner,tt ss ff sf fs,build/signoff/etaclamp.sim.model/spec/model/$(corner)/model_$(corner).json)
 
 crossings: ctrl
 	$(PYTHON) benches/crossings.py $(CROSSINGS)

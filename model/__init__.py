@@ -1,0 +1,1 @@
+"""Python model of the EtaClampFrontend receive chain, fitted from block simulations."""
