@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "etaclamp.toml"
 BUILD = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.md"
-BENCHES = ("ac", "pulse", "pulse_off", "wake", "powerdown", "startup", "loop")
+BENCHES = ("ac", "pulse", "pulse_off", "release", "wake", "powerdown", "startup", "loop")
 MOST_JOBS = 6
 
 PULSE_OFF = """

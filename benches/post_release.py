@@ -1,4 +1,4 @@
-"""Clamp currents 600 ns after the pulse, and clamp firings once it is over."""
+"""Clamp currents 600 ns after the pulse, clamp firings once it is over, and clamp drain-source voltages."""
 
 import os
 import sys
@@ -13,6 +13,8 @@ FOLDER = Path(os.environ["SIGNOFF_DIR"])
 CYCLE, FIRING_A, SETTLE = 25e-9, 1e-3, 5e-9
 CLAMP_N = "@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id]"
 CLAMP_P = "@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]"
+DRAIN_N, DRAIN_P = "v(xtop.xcore.xlim.dn)", "v(xtop.xcore.xlim.dp)"
+COLUMNS = ("time", "v(in)", CLAMP_N, CLAMP_P, DRAIN_N, DRAIN_P)
 
 times = measure.read_values(FOLDER / "run.log", ("pulse_start_ns", "release_ns"))
 PULSE, RELEASE = times["pulse_start_ns"] * 1e-9, times["release_ns"] * 1e-9
@@ -25,16 +27,31 @@ def firings(time, current):
     return int(np.count_nonzero(above[1:] & ~above[:-1]))
 
 
-runs = []
-for run in (1, 2):
-    table = measure.read_table(FOLDER / f"release{run}.txt")
-    runs.append({name: measure.column(table, name).real for name in ("time", CLAMP_N, CLAMP_P)})
+def load(run):
+    path = FOLDER / f"release{run}.txt"
+    table = measure.read_table(path)
+    try:
+        return {name: measure.column(table, name).real for name in COLUMNS}
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+
+
+runs = [load(run) for run in (1, 2)]
 
 # magnitudes, because the sign follows the pulse
 held = {side: [abs(float(measure.resample(wave["time"], wave[name], [RELEASE])[0])) for wave in runs]
         for side, name in (("n", CLAMP_N), ("p", CLAMP_P))}
 clamp_firings = sum(firings(wave["time"], wave[name]) for wave in runs for name in (CLAMP_N, CLAMP_P))
 
+# drain-source voltage from the pulse start to the release, source over drain for the PMOS
+stress = {"n": [], "p": []}
+for wave in runs:
+    during = (wave["time"] >= PULSE) & (wave["time"] <= RELEASE)
+    stress["n"].append(float(np.max(wave[DRAIN_N][during] - wave["v(in)"][during])))
+    stress["p"].append(float(np.max(wave["v(in)"][during] - wave[DRAIN_P][during])))
+
 print(f"clamp_n_600ns_ua = {measure.worst(held['n'], 'max') * 1e6:.4f}")
 print(f"clamp_p_600ns_ua = {measure.worst(held['p'], 'max') * 1e6:.4f}")
 print(f"clamp_firings_after_pulse = {clamp_firings}")
+print(f"clamp_n_vds_max_v = {measure.worst(stress['n'], 'max'):.4f}")
+print(f"clamp_p_vds_max_v = {measure.worst(stress['p'], 'max'):.4f}")

@@ -15,6 +15,7 @@ SOURCES = {
     "op": "schematic",
     "release": "schematic",
     "limiter_cin": "schematic",
+    "startup": "schematic",
     "model": "model against extracted",
     "ctrl_bench": "RTL and netlist, Icarus",
     "ctrl_reset": "RTL and netlist, Icarus",

@@ -234,15 +234,20 @@ changed circuit, with short schematic runs (``pulse``, ``pulse_off``, ``loop``, 
        0.3 to 0.43 V of forward body bias, outside the 1.8 V devices' model range of 1.95 V
        and near their worst hot-carrier bias, for about 10 ns a pulse.
      - medium
-     - Not fixed. A cascode on each clamp's drain (scratch run) brought each device under
-       1.95 V but let the input reach vdd + 0.51 V at ss, 85 C.
-     - ``review_clamp_vds`` in ``signoff/pending``.
+     - Fixed. A drain cascode cost the clamp margin. Each clamp drain now reaches its rail
+       through 15 to 20 ohm of poly, which takes the excess at the peak current, and the
+       rests carry three times their current to hold the clamp levels against DIBL. The
+       worst drain-source voltage is 1.91 V (``design_notes.md``, "The second limiter",
+       8). The forward body bias of the source junction is unchanged.
+     - ``release`` (``clamp_n_vds_max_v``, ``clamp_p_vds_max_v``), rows ``clamp_n_vds``,
+       ``clamp_p_vds`` and their ``_range`` rows.
    * - R3
      - The replica rests draw 5.6 uA with enable low at ff, 85 C, against the 1 uA stretch
-       row.
+       row. With the R2 fix they draw three times as much.
      - medium
      - Not fixed. Each halving of the rest current moves the clamp levels about 30 mV
-       out, and the p side has 73 mV left at ss, 85 C.
+       out and the clamp drain-source voltage up, and the p side has 83 mV left at ss,
+       85 C.
      - Stretch row ``powerdown_current``.
    * - R4
      - The release rows read clamps that are fully off after the pulse, so the current left

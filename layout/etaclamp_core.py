@@ -345,6 +345,53 @@ def poly_resistor(cell, width, length, x=0, y=0, segments=1):
     return Placed({"a": [ends[0][0]], "b": [ends[-1][segments % 2]]}, (rpm.x0, rpm.y0, rpm.x1, rpm.y1))
 
 
+def parallel_resistor(cell, width, length, columns, x=0, y=0):
+    """Two rows of res_high_po segments, all in parallel, their bodies along y from (x, y).
+
+    Each row has columns segments side by side. The inner ends of both rows join in metal 1 as
+    pin b, and the outer ends as pin a, through a metal 1 strap down each side, so b is reached
+    from metal 2 only.
+    """
+    w, l = nm(width), nm(length)
+    # Magic takes 80 nm off each end of the body, which must keep 0.35 um.
+    if w < 350 or l < 510:
+        raise ValueError("a res_high_po segment is at least 0.35 um wide and 0.51 um long")
+    slot = RESISTOR_SLOT[::-1]
+    span = columns * w + (columns - 1) * RESISTOR_GAP
+    rows = (y, y + l + 2 * RESISTOR_END + RESISTOR_GAP)
+
+    # segments, with their lower and upper pads
+    ends = []
+    for bottom in rows:
+        pads = ([], [])
+        for index in range(columns):
+            left = x + index * (w + RESISTOR_GAP)
+            draw(cell, "polyres", left, bottom, left + w, bottom + l)
+            draw(cell, "poly", left, bottom - RESISTOR_END, left + w, bottom + l + RESISTOR_END)
+            for side, start in enumerate((bottom - slot[1], bottom + l)):
+                cuts(cell, "licon", (left, start, left + w, start + slot[1]), slot, RESISTOR_SLOT_SPACE, (80, 0))
+                pad = (left, start - 80, left + w, start + slot[1] + 80)
+                draw(cell, "li", *pad)
+                cuts(cell, "mcon", pad, (CONTACT, CONTACT), MCON_SPACE, (0, 0))
+                pads[side].append(draw(cell, "met1", *pad))
+        ends.append(pads)
+
+    # parallel joins
+    inner = draw(cell, "met1", x, ends[0][1][0].y0, x + span, ends[1][0][0].y1)
+    outer = [draw(cell, "met1", x - 1300, pad.y0, x + span + 1300, pad.y1)
+             for pad in (ends[0][0][0], ends[1][1][0])]
+    straps = [draw(cell, "met1", left, outer[0].y0, left + 1000, outer[1].y1)
+              for left in (x - 1300, x + span + 300)]
+
+    # implant and markers
+    x0, y0, x1, y1 = x, y - RESISTOR_END, x + span, rows[1] + l + RESISTOR_END
+    draw(cell, "npc", x0 - 95, y0 - 95, x1 + 95, y1 + 95)
+    draw(cell, "psdm", x0 - 110, y0 - 110, x1 + 110, y1 + 110)
+    grow = max(200, half_up(RPM_MIN_WIDTH - (x1 - x0)))
+    rpm = draw(cell, "rpm", x0 - grow, y0 - 200, x1 + grow, y1 + 200)
+    return Placed({"a": outer, "b": [inner]}, extent([rpm, *straps]))
+
+
 def port_label(cell, name, box):
     """A port's name on the label purpose of the metal under it, at the box's centre."""
     number, _ = LAYERS[box.layer]
@@ -549,12 +596,13 @@ def lna(cell, x, y, lanes):
 
 
 def clamp(cell, kind, x, y):
-    """A follower clamp in its guard ring, with its replica diode over the middle of the fingers."""
+    """A follower clamp in its guard ring, with its replica diode over the middle of the fingers
+    and its drain resistor to the right of the ring."""
     model = {"n": "nfet_01v8", "p": "pfet_01v8"}[kind]
-    gate, rail, body = {"n": ("gn", "vdd", "vss"), "p": ("gp", "vss", "vdd")}[kind]
+    gate, drain, body = {"n": ("gn", "dn", "vss"), "p": ("gp", "dp", "vdd")}[kind]
     fingers, replica_width = {"n": (30, 0.6), "p": (100, 1.5)}[kind]
     # The input takes the inner diffusions, so its junction is the smaller one.
-    array = mos_row(cell, model, 10.0, 0.15, "A" * fingers, {"A": ("in", gate, rail)}, x, y, bus_width=1000)
+    array = mos_row(cell, model, 10.0, 0.15, "A" * fingers, {"A": ("in", gate, drain)}, x, y, bus_width=1000)
     middle = (array.diffusion.x0 + array.diffusion.x1) // (2 * GRID) * GRID
     replica = mos_row(cell, model, replica_width, 0.15, "A", {"A": (gate, gate, body)},
                       middle - 360, y + 12100)
@@ -564,7 +612,14 @@ def clamp(cell, kind, x, y):
     source = bus(replica, body)
     tie = draw(cell, "met2", source.x0 - 1500, source.y0, source.x1, source.y1)
     jumper(cell, tie.x0, [tie, ring[1]])
-    return {"in": bus(array, "in"), "rail": bus(array, rail), "gate": bar(array, gate), "ring": ring}
+
+    # drain resistor, its lower bar under the drain bus and its rail end brought up to metal 2
+    resistor = parallel_resistor(cell, 5.73, 0.52, 3, ring[3].x1 + 2000, y)
+    drain_bus = bus(array, drain)
+    wire(cell, "met2", drain_bus.x1 - PAD, drain_bus.y0, resistor.pin("a").x1, drain_bus.y1, [resistor.pin("a")])
+    end = resistor.pin("b")
+    rail = wire(cell, "met2", end.x0, end.y0, end.x1, end.y0 + 1000, [end])
+    return {"in": bus(array, "in"), "rail": rail, "gate": bar(array, gate), "ring": ring}
 
 
 def core(name):
@@ -599,13 +654,13 @@ def core(name):
     out_to("vdd", n_clamp["rail"], 1000)
     ring_to("vss", n_clamp["ring"])
 
-    # n clamp rest: 476 um of poly under its 5 pF decoupling
+    # n clamp rest: 160 um of poly under its 5 pF decoupling
     gn = n_clamp["gate"]
     cap_n = mim_cap(cell, 50.0, 50.0, column, 200)
-    rest_n = poly_resistor(cell, 0.35, 476.0, column + 3000, gn.y0 + 25 - 13 * 850, segments=14)
+    rest_n = poly_resistor(cell, 0.35, 160.0, column + 3000, gn.y0 + 25 - 3 * 850, segments=4)
     wire(cell, "met2", gn.x1 - PAD, gn.y0, rest_n.pin("b").x1, gn.y0 + PAD, [rest_n.pin("b")])
-    wire(cell, "met2", lanes["vdd"].x0, rest_n.pin("a").y0 - 25, rest_n.pin("a").x1, rest_n.pin("a").y0 + 375,
-         [rest_n.pin("a")])
+    on_lane["vdd"].append(wire(cell, "met2", lanes["vdd"].x0, rest_n.pin("a").y0 - 25, rest_n.pin("a").x1,
+                               rest_n.pin("a").y0 + 375, [rest_n.pin("a")]))
     stack(cell, (start - 2200, gn.y0, start - 1500, gn.y0 + PAD), "met2", "met4")
     draw(cell, "met4", start - 2200, gn.y0, cap_n.pin("top").x0 + 2000, gn.y0 + PAD)
     draw(cell, "met3", lanes["vss"].x0, 25000, cap_n.pin("bottom").x1, 27000)
@@ -632,7 +687,7 @@ def core(name):
     # p clamp rest, its plate reached from above
     gp = p_clamp["gate"]
     cap_p = mim_cap(cell, 50.0, 50.0, column, 51800)
-    rest_p = poly_resistor(cell, 0.35, 476.0, column + 3000, 87600, segments=14)
+    rest_p = poly_resistor(cell, 0.35, 160.0, column + 3000, 96100, segments=4)
     plate_tap = column + 10000
     gp_line = draw(cell, "met2", gp.x1 - PAD, gp.y0, plate_tap + PAD, gp.y0 + PAD)
     wire(cell, "met2", rest_p.pin("b").x0, rest_p.pin("b").y0, rest_p.pin("b").x0 + PAD, gp_line.y1,
@@ -692,9 +747,9 @@ def mim_test(name):
     return cell
 
 
-def resistor_test(name, length, segments):
+def resistor_test(name, drawing):
     cell = gdstk.Cell(name)
-    resistor = poly_resistor(cell, 0.35, length, segments=segments)
+    resistor = drawing(cell)
     label_pins(cell, resistor)
     x0, y0, x1, _ = resistor.extent
     port_label(cell, "body", tap(cell, "substrate", x0, y0 - 1500, x1, y0 - 1500 + TAP_WIDTH))
@@ -715,8 +770,9 @@ CELLS = {
     "test_ring_substrate": lambda name: ring_test(name, "nfet_01v8", "substrate"),
     "test_ring_well": lambda name: ring_test(name, "pfet_01v8", "well"),
     "test_mim": mim_test,
-    "test_res_high_po": lambda name: resistor_test(name, 20.0, 1),
-    "test_res_meander": lambda name: resistor_test(name, 40.0, 4),
+    "test_res_high_po": lambda name: resistor_test(name, lambda cell: poly_resistor(cell, 0.35, 20.0)),
+    "test_res_meander": lambda name: resistor_test(name, lambda cell: poly_resistor(cell, 0.35, 40.0, segments=4)),
+    "test_res_parallel": lambda name: resistor_test(name, lambda cell: parallel_resistor(cell, 5.73, 0.52, 3)),
 }
 
 

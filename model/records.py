@@ -216,8 +216,8 @@ def write(parameter_files, out):
     lines = [
         "# Pulse-echo trains on the model",
         "",
-        f"Every figure here comes from the Python model (`model/`), fitted by the `model` bench at each "
-        f"corner named ({fits}), with `etaclamp_core` extracted. None is a transistor run.",
+        f"Written by `make model-records`. Every figure here comes from the Python model (`model/`), fitted by "
+        f"the `model` bench at each corner named ({fits}), with `etaclamp_core` extracted. None is a transistor run.",
         "",
         f"Each train holds {len(frames())} frames of {FRAME * 1e6:g} us. A frame starts with the 100 V pulse, "
         f"up or down, and carries four-cycle Hann echoes {', '.join(f'{delay * 1e6:g}' for delay in DELAYS)} us "
@@ -275,8 +275,8 @@ def write(parameter_files, out):
     lines = [
         "# SNR against echo amplitude on the model",
         "",
-        f"Every figure here comes from the Python model (`model/`), fitted by the `model` bench at each "
-        f"corner named ({fits}), with `etaclamp_core` extracted. None is a transistor run.",
+        f"Written by `make model-records`. Every figure here comes from the Python model (`model/`), fitted by "
+        f"the `model` bench at each corner named ({fits}), with `etaclamp_core` extracted. None is a transistor run.",
         "",
         "The SNR is the SNR of the specification: the echo's peak at the load over the rms noise at the load "
         "from 10 to 120 MHz. The peak is the 40 MHz amplitude of a steady tone of the given EMF amplitude "
@@ -338,8 +338,9 @@ def write_fit(path, sets, fits):
         "| The core in the chain's surroundings, the monocycle up and down for 1 us, and a 0.5 V tone burst "
         "| input clamp levels, offset at 600 ns, recovery constant, output range |",
         "",
-        f"The figures below are the model's, fitted at each corner named ({fits}). Only the chain's gain and "
-        "SNR come from the transistor chain, run by the same bench at the same corner.",
+        f"The figures below are the model's, fitted at each corner named ({fits}) and written by "
+        "`make model-records`. Only the chain's gain and SNR come from the transistor chain, run by the same "
+        "bench at the same corner.",
         "",
         "| Corner | Pair capacitance (pF) | Cs / Csrc (pF) | A0 | Cf_eff (fF) | Low pole (MHz) | High pole (MHz) "
         "| Follower and load at 40 MHz (dB) | Model gain (dB) | Chain gain (dB) | Difference (dB) |",

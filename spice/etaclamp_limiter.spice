@@ -5,21 +5,41 @@
 * list for the interface.
 
 * follower clamps
-* Drains on the rails and sources on the input, so each clamp turns on by itself once the
-* input passes a rail, with no loop delay and no pumped gate charge.
-xmcn vdd gn in vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=46 as=43.5 pd=36 ps=34
-* holds the input above -0.39 V (sf), under 3.1 pA at rest
-xmcp vss gp in vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=148 as=145 pd=60 ps=58
-* holds the input under vdd + 0.41 V (fs), under 0.22 nA at rest
+* Drains on the rails through poly and sources on the input, so each clamp turns on by itself
+* once the input passes a rail, with no loop delay and no pumped gate charge.
+xmcn dn gn in vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=46 as=43.5 pd=36 ps=34
+* holds the input above -0.38 V (sf, 85 C), under 21 pA at rest
+xmcp dp gp in vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=148 as=145 pd=60 ps=58
+* holds the input under vdd + 0.42 V (ss, 85 C), under 2.3 nA at rest
+
+* drain resistors
+* The pulser sets the clamp current through the coupling capacitor, so the drain poly takes
+* what the clamp would see beyond 1.95 V and leaves it saturated, 0.74 V clear at ss, 85 C.
+* Each side is six 5.73 x 0.52 um segments in parallel, 14.7 to 19.5 ohm, which carry the
+* 43 mA peak for about 10 ns a pulse at 1.25 mA per um of width.
+xrdn1 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdn2 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdn3 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdn4 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdn5 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdn6 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp1 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp2 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp3 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp4 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp5 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
+xrdp6 dp vss vss sky130_fd_pr__res_high_po_5p73 l=0.52
 
 * replica rests
-xrn vdd gn vss sky130_fd_pr__res_high_po_0p35 l=476
-* 1.8 to 2.6 uA
+* The drain poly costs each clamp 40 to 60 mV of level through DIBL, so the rests carry three
+* times the current that drains on the rails would need, which wins it back.
+xrn vdd gn vss sky130_fd_pr__res_high_po_0p35 l=160
+* 4.5 to 8.7 uA
 xmrn gn gn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* 1/500 of xmcn, so xmcn carries about 1 mA with the input at vss
+* 1/500 of xmcn, so xmcn carries about 3 mA with the input at vss
 xccn gn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF, holds gn within 50 mV while xmcn's gate charge moves in the pulse
-xrp gp vss vss sky130_fd_pr__res_high_po_0p35 l=476
+xrp gp vss vss sky130_fd_pr__res_high_po_0p35 l=160
 * as xrn
 xmrp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * 1/670 of xmcp

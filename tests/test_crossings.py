@@ -14,6 +14,8 @@ from crossings import CrossingsError, Row  # noqa: E402
 
 SAMPLE = (ROOT / "tests" / "cases" / "crossings_sim_sf_1v62_0c_high.txt").read_text()
 CORNER = "sf_1v62_0c_high"
+# The benches in the saved output
+BENCHES = ("ac", "pulse", "pulse_off", "wake", "powerdown", "startup", "loop")
 
 ROWS = {
     "gain": Row("ac.gain_db"),
@@ -33,7 +35,7 @@ ROWS = {
 
 
 def parse(text, returncode=1):
-    return crossings.parse(text, returncode, CORNER, crossings.BENCHES, ROWS)
+    return crossings.parse(text, returncode, CORNER, BENCHES, ROWS)
 
 
 def replace_line(text, start, new):
@@ -145,9 +147,9 @@ def test_config_has_every_crossing_and_pulse_off_once(tmp_path):
 
 def test_own_settings_leave_the_names():
     text = SAMPLE.replace(f"{CORNER}:", f"{CORNER} temp=0.0 vdd=1.62:")
-    outcome = crossings.parse(text, 1, CORNER, crossings.BENCHES, ROWS, "temp=0.0 vdd=1.62")
+    outcome = crossings.parse(text, 1, CORNER, BENCHES, ROWS, "temp=0.0 vdd=1.62")
     assert outcome.figures == parse(SAMPLE).figures
-    other = crossings.parse(text, 1, CORNER, crossings.BENCHES, ROWS, "temp=85.0 vdd=1.62")
+    other = crossings.parse(text, 1, CORNER, BENCHES, ROWS, "temp=85.0 vdd=1.62")
     assert "ac.gain_db (temp=0.0)" in other.figures and "ac.gain_db" not in other.figures
 
 

@@ -129,6 +129,11 @@ BURSTS = {
 }
 CLAMP_FIRINGS = 5
 
+# Largest drain-source voltages in V while a clamp conducts; the worst is in the second run for
+# the NMOS and the first for the PMOS
+RELEASE_N_VDS = [1.71, 1.86]
+RELEASE_P_VDS = [1.93, 1.64]
+
 
 def clamp_current(time, at_release, release):
     # 40 mA through the pulse, then a ramp that passes the given value at the release time
@@ -136,8 +141,19 @@ def clamp_current(time, at_release, release):
     return np.where(time < release - 580e-9, 40e-3, ramp)
 
 
+def drain_voltages(time, vds_n, vds_p, shift):
+    # The input and both clamp drains, with each clamp conducting once in the pulse. Before the
+    # pulse and after the release the input goes far past each rail, which must not count.
+    vin = levels(time, PULSE_VDD / 2, [(start + shift, stop + shift, value) for start, stop, value in [
+        (50e-9, 60e-9, -1.0), (110e-9, 115e-9, -0.3), (130e-9, 135e-9, 2.0), (705e-9, 715e-9, 3.0)]])
+    drain_n = levels(time, PULSE_VDD, [(110e-9 + shift, 115e-9 + shift, vds_n - 0.3)])
+    drain_p = levels(time, 0.0, [(130e-9 + shift, 135e-9 + shift, 2.0 - vds_p)])
+    return vin, drain_n, drain_p
+
+
 def write_release(folder, order=1, shift=0.0):
     clamp_n, clamp_p = RELEASE_N_UA[::order], RELEASE_P_UA[::order]
+    vds_n, vds_p = RELEASE_N_VDS[::order], RELEASE_P_VDS[::order]
     bursts = {1: BURSTS[1], 2: BURSTS[2]} if order == 1 else {1: BURSTS[2], 2: BURSTS[1]}
     release = 700e-9 + shift
     (folder / "run.log").write_text(f"Circuit: * release\npulse_start_ns = {100 + shift * 1e9:g}\n"
@@ -147,11 +163,14 @@ def write_release(folder, order=1, shift=0.0):
         currents = (clamp_current(time, clamp_n[run - 1] * 1e-6, release), clamp_current(time, clamp_p[run - 1] * 1e-6, release))
         spans = [[(start + shift, stop + shift, value) for start, stop, value in side] for side in bursts[run]]
         currents = [np.where(levels(time, 0.0, side) != 0, levels(time, 0.0, side), current) for side, current in zip(spans, currents)]
+        vin, drain_n, drain_p = drain_voltages(time, vds_n[run - 1], vds_p[run - 1], shift)
         write_table(folder / f"release{run}.txt", {
             "time": time,
-            "v(in)": np.full(time.size, PULSE_VDD / 2),
+            "v(in)": vin,
             "@m.xtop.xcore.xlim.xmcn.msky130_fd_pr__nfet_01v8[id]": currents[0],
             "@m.xtop.xcore.xlim.xmcp.msky130_fd_pr__pfet_01v8[id]": currents[1],
+            "v(xtop.xcore.xlim.dn)": drain_n,
+            "v(xtop.xcore.xlim.dp)": drain_p,
         })
 
 
@@ -235,6 +254,11 @@ def break_table(path, how):
     if how == "missing":
         path.unlink()
         return
+    if how.startswith("without "):
+        lines = [line.split() for line in path.read_text().splitlines()]
+        index = lines[0].index(how.split()[1])
+        path.write_text("\n".join(" ".join(words[:index] + words[index + 1:]) for words in lines) + "\n")
+        return
     if how == "garbled":
         text, count = re.subn(r"(?m)^(\w+_ns = )\S+$", r"\1n/a", path.read_text(), count=1)
         assert count == 1
@@ -279,6 +303,7 @@ BROKEN = {
     "release2.txt missing": "release forward",
     "release1.txt text in a cell": "release forward",
     "run.log garbled, release": "release forward",
+    "release2.txt without v(xtop.xcore.xlim.dp)": "release forward",
     "pulse_off2.txt missing": "pulse_off forward",
     "pulse_off1.txt text in a cell": "pulse_off forward",
     "run.log garbled, pulse_off": "pulse_off forward",
@@ -346,6 +371,11 @@ def test_release_worst_of_runs_in_both_orders(runs, case):
     assert result["clamp_n_600ns_ua"] == pytest.approx(12.0, abs=0.01)
     assert result["clamp_p_600ns_ua"] == pytest.approx(7.5, abs=0.01)
     assert result["clamp_firings_after_pulse"] == CLAMP_FIRINGS
+
+    # A swapped sign would read 0.38 or 0.3 V in the other clamp's span, and the spans outside
+    # the pulse would read 2.62 and 3.0 V
+    assert result["clamp_n_vds_max_v"] == pytest.approx(1.86, abs=2e-4)
+    assert result["clamp_p_vds_max_v"] == pytest.approx(1.93, abs=2e-4)
 
 
 def test_pulse_equal_echoes(runs):

@@ -151,7 +151,26 @@ disabled) on the schematic, at the corner named.
    gain at 100 kHz fell to 0.8, so its body stays on vdd.
 7. **Drain cascodes on the clamps.** A cascode under each clamp's drain kept each device under
    1.95 V during the pulse, but the input reached vdd + 0.51 V at ss, 85 C, over the
-   clamp row. Not kept, and listed as `review_clamp_vds`.
+   clamp row, because the cascode's own gate-source voltage adds to the clamp level. Not
+   kept.
+8. **Drain poly on the clamps, kept.** The conducting clamp saw up to 2.35 V from drain to
+   source (p clamp at fs, 1.98 V, 85 C, `release`), over the 1.95 V model range. The pulser
+   sets the clamp current through the coupling capacitor, so we put poly between each drain
+   and its rail to take the excess. With 12 ohm alone the worst was still 2.01 V, because
+   between 5 and 20 mA the clamp level moves about as fast as the resistor drop grows. The
+   input also reached vdd + 0.39 V at tt against 0.34 V: at L 0.15 um the lower drain
+   voltage raises the clamp threshold through DIBL by 40 to 60 mV, even though the clamp
+   stays 0.74 V clear of saturation. At 22 ohm the input reached vdd + 0.49 V at ss, 85 C.
+   Each drain now has six 5.73 x 0.52 um segments of `res_high_po` in parallel (14.7 to
+   19.5 ohm), and the rests carry three times their current (160 um of poly in place of
+   476 um), which brings the levels back and takes another 50 mV off the drain-source
+   voltage. Over the corners and the sf and fs crossings the worst drain-source voltage is
+   now 1.91 V (p clamp at fs, 1.98 V, 0 C, schematic core), the clamp levels stay within
+   -0.37 V and vdd + 0.42 V, and the turn-on is unchanged (20 mA within 270 ps of the
+   pulse start). The cost is the rests' current, which adds 6 to 11 uA to the power-down
+   current at 85 C. Twice the rest current in place of three times would halve that but
+   leave 31 mV of margin on the drain-source voltage. Rows `clamp_n_vds`, `clamp_p_vds` and
+   their `_range` rows hold the figure at 1.95 V.
 
 ## Layout
 
