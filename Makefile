@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/etaclamp.toml
 
-.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area model-records clean
+.PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area model-records datasheet clean
 
 all: ctrl
 
@@ -52,6 +52,9 @@ area: ctrl layout
 model-records: ctrl layout
 	signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 2
 	$(PYTHON) -m model.records --out doc --params $(foreach corner,tt ss ff sf fs,build/signoff/etaclamp.sim.model/spec/model/$(corner)/model_$(corner).json)
+
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py $(CONFIG) build/signoff/etaclamp/spec/values.csv doc/datasheet.md
 
 crossings: ctrl
 	$(PYTHON) benches/crossings.py $(CROSSINGS)

@@ -15,7 +15,7 @@ UNDRAWN = ["etaclamp_follower", "etaclamp_bias"]
 DIFFUSION_UM = 0.56
 RESISTOR_SPACE_UM = 0.3
 RESISTOR_HEADS_UM = 2.0
-RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po": None}
+RESISTOR_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_5p73": 5.73, "res_high_po": None}
 LOGIC_OVERHEAD = 3.0
 
 

@@ -22,6 +22,7 @@ def test_mim_footprint():
 def test_resistor_footprints():
     assert area_estimate.footprint_um2("xrf out in vss sky130_fd_pr__res_high_po_0p35 l=123") == pytest.approx(0.65 * 125)
     assert area_estimate.footprint_um2("xr3 src out vss sky130_fd_pr__res_high_po w=5.73 l=0.6") == pytest.approx(6.03 * 2.6)
+    assert area_estimate.footprint_um2("xrd vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52") == pytest.approx(6.03 * 2.52)
 
 
 def test_other_lines_are_not_devices():

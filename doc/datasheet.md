@@ -3,11 +3,15 @@
 EtaClampFrontend receives 40 MHz echoes from a polymer transducer that is also fired by a
 100 V pulser. An active limiter holds the LNA input near the rails during the pulse, a
 self-biased inverter charge amplifier takes the echo charge, and a complementary source
-follower drives 50 ohm coax through a 50 ohm source impedance. The LNA and the limiter form
-the drawn core, `etaclamp_core`. Unless a figure says otherwise, it comes from `signoff run
-signoff/etaclamp.toml` of 2026-12-20 (the CI run of the commit that added the keeper change),
-with the core extracted from its layout and the other blocks as schematics. The row limits
-are in the README.
+follower drives 50 ohm coax through a 50 ohm source impedance. A constant-gm bias feeds the
+follower, and three standard cells turn the enable pin into switch controls and a ready
+flag. The LNA and the limiter form the drawn core, `etaclamp_core`.
+
+Unless a figure says otherwise, it comes from `signoff run signoff/etaclamp.toml` in CI on
+2026-12-21 (the run named in the README), with the core extracted from its layout and the
+follower, bias and control logic as schematics of kit devices and cells. Each figure says
+whether it comes from the extracted core, the schematics, the model or the logic's own
+benches.
 
 ## Pins
 
@@ -30,33 +34,110 @@ are in the README.
 | Coupling capacitor | 3.45 pF off die, 15% of it from the pad side to ground |
 | Load | 50 ohm behind 1 nF |
 
+## Power-up and enable
+
+The macro may be powered with `en` low or high. With `en` low the bias is off, the follower
+is off, the LNA's inverter is parked at its own trip point by a weak keeper, and the limiter
+stays armed, so a pulse that arrives while the macro is disabled is still clamped. The
+macro then draws 9 to 18 uA at 85 C (`powerdown`, extracted core), most of it through the
+limiter's two replica rests. The sequence from enable to a settled gain is:
+
+| Step | What happens | Time after `en` rises |
+|---|---|---|
+| `en` rises | `en_i` and `en_n` switch the bias, LNA and follower on | under 3 ns (logic timing budget) |
+| Bias starts | the start-up branch kicks the reference, which turns itself off | |
+| `ready` rises | `ready_b` rises once the reference passes half its current, and `ready = en & ready_b` | 43 ns (ff) to 87 ns (ss) |
+| Gain settled | the 40 MHz gain is within 1 dB of its final value | 131 ns (ff) to 250 ns (sf) |
+| `en` falls | `ready` falls with `en`, every block parks | |
+
+The times are from the `wake` bench (extracted core), which enables the macro at 200 ns with
+a 1 mV, 40 MHz tone on the EMF. A pulse may be fired once the gain has settled. A pulse fired
+earlier is still clamped, but the echo gain is then that of a waking amplifier.
+
+![Wake after enable at tt](plots/wake_tt.png)
+
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| `etaclamp_lna` | low-Vth inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between standard-Vth header and footer switches, with parking switches on the inverter sources while disabled, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
-| `etaclamp_limiter` | source-follower clamps with drains on the rails (NMOS 300/0.15 um from `vdd`, PMOS 1000/0.15 um to `vss`), their gates resting on replica diodes decoupled by 5 pF, and two low-Vth restore followers gated by the LNA output with 2.1 kohm of poly in series |
-| `etaclamp_follower` | low-Vth NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series |
+| `etaclamp_lna` | low-Vt inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between standard-Vt header and footer switches, with parking switches on the inverter sources while disabled, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
+| `etaclamp_limiter` | source-follower clamps (NMOS 300/0.15 um from `vdd`, PMOS 1000/0.15 um to `vss`) whose drains reach the rails through 15 to 20 ohm of poly, their gates resting on replica diodes decoupled by 5 pF, and two low-Vt restore followers gated by the LNA output with 2.1 kohm of poly in series |
+| `etaclamp_follower` | low-Vt NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series |
 | `etaclamp_bias` | beta-multiplier reference of 10 uA with start-up, power-down switches and a `ready_b` detector |
-| `etaclamp_ctrl` | `en_i = en`, `en_n = !en`, `ready = en & ready_b`, in `sky130_fd_sc_hd` cells (`buf_8`, `inv_8`, `and2_0`) |
+| `etaclamp_ctrl` | `en_i = en`, `en_n = !en`, `ready = en & ready_b`, in `sky130_fd_sc_hd` cells (`buf_8`, `inv_16`, `and2_0`) |
 
-## Limiter sizing
+## Performance
 
-The clamps are sized from `C_LIM = gamma * C_HV / 2` with `gamma = alpha * (dVp/dt)max` and
-`(dVp/dt)max = 2 pi f Vpp` = 25.1 V/ns. The sizing sweep (`make tables`, ss, 1.62 V, 0 C,
-schematic) gives `alpha` = 4.0 pF/A for a pair of common-source clamps at full gate drive,
-so `gamma` = 0.10 and `C_LIM` = 0.17 pF for 110 um and 340 um devices at L 0.15 um. The clamps here are followers that turn on from a gate rest near their threshold, so they
-are wider (300 um and 1000 um), but their gates are AC grounded and only their sources and
-gate-source capacitance load the input. Everything that the limiter puts on the input,
-restore followers included, is 0.43 pF (ff) to 0.50 pF (ss) (`limiter_cin`, `signoff sim`
-at the five corners, schematic), so `C_LIM` is 0.50 pF at ss and `gamma` 0.29. The first
-limiter, with its fast-path capacitors, loaded the input with 1.6 to 1.8 pF.
+The table has every row of the sign-off at each corner. The corners are tt at 1.80 V and
+27 C, ss at 1.62 V and 0 C, ff at 1.98 V and 85 C, and sf and fs at 1.62 V and 85 C. Rows
+over mismatch samples or over the ranges of supply and temperature give their worst value
+and where it was found. The table is written by `make datasheet` from the run's
+`values.csv`, and its last column says what was simulated. The rows whose figure is a
+"stretch" gate nothing and are printed only. The limits are those of the specification,
+apart from the project's own rows on the limiter (from `recovery_range` on).
+
+<!-- rows: written by doc/datasheet_tables.py -->
+| Row | Limit | tt | ss | ff | sf | fs | Worst elsewhere | Source |
+|---|---|---|---|---|---|---|---|---|
+| gain | at least 0 dB | 5.001 | 5.114 | 4.002 | 4.053 | 3.923 |  | extracted |
+| flatness | at most 3 dB | 0.284 | 0.4232 | 0.3902 | 0.3697 | 0.5512 |  | extracted |
+| gain_mismatch | at least 0 dB |  |  |  |  |  | 4.82 (sf temp=0 vdd=1.62 sample 57, 300 runs) | extracted |
+| flatness_mismatch | at most 3 dB |  |  |  |  |  | 0.4585 (fs temp=0 vdd=1.62 sample 14, 300 runs) | extracted |
+| clamp_low | at least -0.5 V | -0.2932 | -0.3239 | -0.2571 | -0.3736 | -0.3 |  | extracted |
+| clamp_high | at most 0.5 V | 0.3514 | 0.3872 | 0.312 | 0.4027 | 0.393 |  | extracted |
+| recovery | at most 1 dB | 0.1095 | 0.1886 | 0.0846 | 0.1676 | 0.2514 |  | extracted |
+| snr | at least 18 dB | 26.57 | 26.03 | 25.89 | 24.62 | 24.73 |  | extracted |
+| wake | at most 1000 ns | 137.5 | 218.8 | 131.2 | 250 | 237.5 |  | extracted |
+| power | at most 14 mW | 9.045 |  |  |  |  |  | extracted |
+| powerdown_current (stretch) | at most 1 uA |  |  |  |  |  | 17.73 (ff temp=85, 5 runs) | extracted |
+| zout_low (stretch) | at least 45 ohm | 46.46 | 53.41 | 40.74 | 55 | 43.22 |  | extracted |
+| zout_high (stretch) | at most 55 ohm | 47.65 | 56.15 | 41.49 | 57.49 | 44.74 |  | extracted |
+| function_tt | at least 0 dB | 4.863 |  |  |  |  |  | extracted |
+| function | at least 0 dB | 4.863 | 4.892 | 3.887 | 3.857 | 3.627 |  | extracted |
+| lna_stability | at least 45 deg | 117.3 | 122.8 | 111.5 | 120.2 | 109.7 |  | extracted |
+| limiter_stability | at least 45 deg | 69.83 | 59.76 | 77.97 | 66.09 | 67.3 |  | extracted |
+| startup | at least 0.95 | 1 | 1 | 1 | 1 | 1 |  | schematic |
+| model_gain | at most 0.5 dB | 0.0003 | 0.0208 | 0.0073 | 0.0127 | 0.0141 |  | model against extracted |
+| logic_bench | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
+| logic_reset | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
+| logic_route | at most 0 | 0 |  |  |  |  |  | OpenROAD, routed |
+| logic_slack_slow | at least 0 ns | 0.327 |  |  |  |  |  | OpenROAD, routed |
+| logic_slack_fast | at least 0 ns | 0.514 |  |  |  |  |  | OpenROAD, routed |
+| recovery_range | at most 1 dB |  |  |  |  |  | 0.2938 (sf temp=0 vdd=1.98, 8 runs) | extracted |
+| clamp_low_range | at least -0.5 V |  |  |  |  |  | -0.3736 (sf temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_high_range | at most 0.5 V |  |  |  |  |  | 0.4027 (sf temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_n_released | at most 2 uA | 0 | 0 | 0 | 0 | 0 |  | schematic |
+| clamp_p_released | at most 2 uA | 0 | 0 | 0 | 0 | 0.0023 |  | schematic |
+| clamp_n_vds | at most 1.95 V | 1.688 | 1.526 | 1.863 | 1.551 | 1.497 |  | schematic |
+| clamp_p_vds | at most 1.95 V | 1.749 | 1.589 | 1.833 | 1.564 | 1.594 |  | schematic |
+| clamp_n_vds_range | at most 1.95 V |  |  |  |  |  | 1.902 (sf temp=0 vdd=1.98, 8 runs) | schematic |
+| clamp_p_vds_range | at most 1.95 V |  |  |  |  |  | 1.909 (fs temp=0 vdd=1.98, 8 runs) | schematic |
+| clamp_high_mismatch | at most 0.5 V |  |  |  |  |  | 0.4356 (ss temp=85 vdd=1.62 sample 7, 30 runs) | extracted |
+| recovery_mismatch | at most 1 dB |  |  |  |  |  | 0.1378 (ss temp=85 vdd=1.62 sample 24, 30 runs) | extracted |
+| clamp_low_disabled | at least -0.5 V | -0.3133 | -0.3434 | -0.2876 | -0.3879 | -0.3124 |  | extracted |
+| clamp_high_disabled | at most 0.5 V | 0.3619 | 0.4043 | 0.3143 | 0.4057 | 0.3993 |  | extracted |
+| parked_levels | at most 0.2 V | 0.04952 | 0.02285 | 0.04793 | 0.03916 | 0.1237 |  | extracted |
+| frame_clamp_low | at least -0.5 V | -0.3001 | -0.313 | -0.2606 | -0.3646 | -0.2904 |  | extracted |
+| frame_clamp_high | at most 0.5 V | 0.3512 | 0.3873 | 0.3116 | 0.4029 | 0.3933 |  | extracted |
+<!-- end of rows -->
+
+A few figures need a word:
+
+- `recovery` is the change of a 1 mV echo's gain 600 ns after the pulse, against the same
+  echo with the pulser silent, for the worse polarity.
+- `snr` follows the definition below.
+- `wake` is the time from `en` rising until the 40 MHz tone at the load stays within 1 dB
+  of its final amplitude, and `power` is the supply power after the wake.
+- `lna_stability` and `limiter_stability` are phase margins from Tian's probe placed at the
+  LNA inverter's gates in the extracted core, with the limiter idle and with a restore
+  follower set conducting from 1 to 100 uA.
+- `model_gain` is the model's gain at 40 MHz against the transistor chain's at the same
+  corner (see Model).
 
 ## Operating point
 
-From the `op` bench (`signoff sim` at each corner), which builds the core from its blocks'
-schematics because the extracted core does not keep device names: tt is 1.80 V, 27 C; ss
-1.62 V, 0 C; ff 1.98 V, 85 C; sf and fs 1.62 V, 85 C.
+From the `op` bench (`signoff sim` at each corner, schematic), which builds the core from
+its blocks' schematics because the extracted core does not keep device names.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -66,49 +147,39 @@ schematics because the extracted core does not keep device names: tt is 1.80 V, 
 | LNA output at rest (V) | 0.83 | 0.74 | 0.95 | 0.71 | 0.86 |
 | Follower pair current (mA) | 2.02 | 1.42 | 3.02 | 1.72 | 2.66 |
 | Least follower `Vds - Vdsat` (mV) | 356 | 156 | 145 | 308 | 86 |
-| Clamp current at rest, n / p (pA) | 0.01 / 0.02 | 0.04 / 0.004 | 0.007 / 2.5 | 3.1 / 1.4 | 0.6 / 219 |
-| Clamp gate movement at 40 MHz, n / p (per volt at the LNA output) | 0.0005 / 0.0004 | 0.0004 / 0.0003 | 0.0007 / 0.0007 | 0.0004 / 0.0004 | 0.0007 / 0.0007 |
-| Limiter input capacitance (fF), `limiter_cin` | 468 | 501 | 435 | 485 | 479 |
+| Clamp current at rest, n / p (pA) | 0.08 / 0.22 | 0.29 / 0.04 | 0.06 / 32 | 20 / 12 | 4.1 / 2260 |
+| Clamp gate movement at 40 MHz, n / p (per volt at the LNA output) | 0.0005 / 0.0004 | 0.0004 / 0.0004 | 0.0007 / 0.0007 | 0.0005 / 0.0004 | 0.0007 / 0.0007 |
 
-## Dynamic figures
+## Input capacitance and limiter sizing
 
-From the CI run named above, extracted core. `release` and `loop` build the core from the
-blocks' schematics (`release` reads the clamps' own terminals, and `loop` cuts the LNA's
-feedback path inside the block).
+The clamps are sized from `C_LIM = gamma * C_HV / 2` with `gamma = alpha * (dVp/dt)max` and
+`(dVp/dt)max = 2 pi f Vpp` = 25.1 V/ns. The sizing sweep (`make tables`, ss, 1.62 V, 0 C,
+schematic) gives `alpha` = 4.0 pF/A for a pair of common-source clamps at full gate drive,
+so `gamma` = 0.10 and `C_LIM` = 0.17 pF for 110 um and 340 um devices at L 0.15 um. The
+clamps here are followers that turn on from a gate rest near their threshold, so they are
+wider (300 um and 1000 um). Their gates are AC grounded by the 5 pF rests, so only their
+source junctions and gate-source capacitance load the input.
 
-| Figure | tt | ss | ff | sf | fs |
+Everything on the input at 40 MHz:
+
+| Element | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Gain, EMF to load, 40 MHz (dB), `ac` | 5.00 | 5.11 | 4.00 | 4.06 | 3.93 |
-| Flatness, 20 to 80 MHz (dB), `ac` | 0.28 | 0.42 | 0.39 | 0.37 | 0.55 |
-| Charge-gain capacitance (fF), `ac` | 260 | 243 | 300 | 266 | 296 |
-| Output noise 10 to 120 MHz (uV rms), `noise` | 83 | 90 | 80 | 94 | 91 |
-| SNR, 1 mV echo (dB), `noise` | 26.6 | 26.0 | 25.9 | 24.6 | 24.7 |
-| Input low / high during the pulse (V from rail), `pulse` | -0.31 / 0.34 | -0.34 / 0.39 | -0.27 / 0.31 | -0.39 / 0.39 | -0.32 / 0.41 |
-| Echo error 600 ns after the pulse (dB), `pulse` | 0.11 | 0.19 | 0.08 | 0.17 | 0.25 |
-| LNA output offset as the echo starts (mV), `pulse` | 86 | 116 | 45 | 69 | 40 |
-| Clamp current 600 ns after the pulse, n / p (uA), `release` | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0002 |
-| Input low / high, pulse with enable low (V from rail), `pulse_off` | -0.33 / 0.36 | -0.36 / 0.40 | -0.30 / 0.32 | -0.40 / 0.40 | -0.33 / 0.42 |
-| Wake to within 1 dB of the `.ac` gain (ns), `wake` | 138 | 219 | 131 | 250 | 238 |
-| Supply power (mW), `wake` | 9.03 | 4.40 | 16.0 | 5.77 | 8.55 |
-| Frame echo gain (dB), `frame` | 4.86 | 4.89 | 3.89 | 3.86 | 3.63 |
-| Input low / high in the frame (V from rail), `frame` | -0.29 / 0.34 | -0.32 / 0.38 | -0.27 / 0.31 | -0.37 / 0.39 | -0.30 / 0.41 |
-| LNA / limiter loop phase margin (deg), `loop` | 109 / 67 | 113 / 58 | 111 / 74 | 112 / 64 | 130 / 66 |
-| Parked input and output against the enabled levels (V), `powerdown` | 0.05 | 0.02 | 0.05 | 0.04 | 0.12 |
-| Power-down current at 85 C (uA), `powerdown` | 4.6 | 3.2 | 6.6 | 3.6 | 4.9 |
-| Output impedance, 20 to 80 MHz (ohm), `zout` | 46 to 48 | 53 to 56 | 41 to 41 | 55 to 57 | 43 to 45 |
+| Limiter, all of it (fF), `limiter_cin` | 468 | 502 | 436 | 487 | 482 |
+| of which the NMOS clamp's source junction (fF) | 85 | 101 | 70 | 69 | 108 |
+| of which the PMOS clamp's source junction (fF) | 227 | 247 | 206 | 258 | 213 |
+| `gamma = 2 C_LIM / C_HV` | 0.27 | 0.29 | 0.25 | 0.28 | 0.28 |
 
-Over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the echo error is 0.29 dB at worst (sf,
-1.98 V, 0 C) and the input stays within -0.39 V and vdd + 0.41 V. Over 30 mismatch samples
-at ss, 1.62 V, 85 C the input reaches vdd + 0.44 V at worst and the echo error 0.13 dB.
-The power-down current misses its 1 uA stretch row, mostly through the limiter's replica
-rests (about 2 uA each at 1.98 V), which keep the clamps armed while the macro is disabled.
+The rest of the limiter's capacitance is the clamps' gate-source overlap and the restore
+followers. Beside the limiter, the input carries the pad side of the coupling capacitor
+(`kappa * C_HV`, 0.52 pF), the LNA's gate with its Miller capacitance, which sets the
+charge gain through `Cf_eff` (237 to 296 fF, see `doc/model_fit.md`), and the wiring of the
+drawn core (about 350 fF from extraction, most of it between the clamps' input and rail
+strips). `limiter_cin` runs the limiter alone on its
+schematic at the input's operating point (`signoff sim` at the five corners), so `C_LIM` is
+0.50 pF at ss and `gamma` 0.29. The first limiter, with its fast-path capacitors, loaded the
+input with 1.6 to 1.8 pF.
 
-The gain at tt falls by 3.3 dB for the first picofarad of pulser diode capacitance and by
-1.5 dB for the fourth (`doc/sweep_diode.txt`, from `make sweep-diode`, extracted core). With
-3 pF a diode it is 0.4 dB at tt and below 0 dB at ff and sf, so a pulser with a larger pair
-than the 0.87 pF one simulated here loses gain and SNR accordingly.
-
-## SNR
+## Noise and SNR
 
 The SNR is the peak of the echo at the load over the rms noise at the load. The peak is
 |G(40 MHz)| times the 1 mV echo EMF, where G is the `.ac` gain from the EMF to the 50 ohm
@@ -118,21 +189,101 @@ Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus), Section IV, state
 for the same 1 mV echo. At tt, for example, 5.00 dB of gain gives a peak of 1.78 mV, and
 against 83 uV rms of noise that is 26.6 dB.
 
+The noise at the load by source, in uV rms from 10 to 120 MHz (`make noise-budget`,
+schematic core so that the LNA and limiter can be told apart):
+
+| Source | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| LNA inverter and switches | 76.8 | 86.7 | 71.1 | 90.1 | 84.2 |
+| LNA feedback resistor | 33.4 | 31.4 | 33.5 | 30.9 | 32.8 |
+| Transducer, 30 kohm | 31.6 | 31.0 | 30.1 | 31.5 | 28.9 |
+| Follower | 13.6 | 11.3 | 17.8 | 12.4 | 17.9 |
+| Pulser resistor and diodes | 7.0 | 6.7 | 6.9 | 6.9 | 6.8 |
+| Load, 50 ohm | 4.6 | 4.8 | 4.7 | 5.5 | 4.9 |
+| Limiter | 6.0 | 5.3 | 10.7 | 5.2 | 18.0 |
+| Control logic | 2.3 | 1.7 | 2.6 | 2.6 | 3.7 |
+| Bias | 1.6 | 1.3 | 2.0 | 1.4 | 1.8 |
+| Total | 91.2 | 98.4 | 87.2 | 101.6 | 98.6 |
+
+The LNA's channel noise is about 70% of the noise power, and `Rf` and the transducer's
+30 kohm come next at about 12% each. The schematic core has about 1.4 dB more gain than the
+extracted one, so its output noise is about 9% higher than the `noise` bench reads on the
+extracted core, at much the same SNR.
+
+The model gives the SNR against echo amplitude (`make model-records`, model fitted at each
+corner). An SNR of 18 dB needs an echo of 374 uV at tt and 470 uV at sf, and the chain
+compresses by 1 dB at 49 mV (fs) to over 100 mV.
+
+![Model SNR against echo amplitude](plots/model_snr.png)
+
+## Control logic
+
+`rtl/etaclamp_ctrl.sv` is synthesised by Yosys for the analog benches (`make ctrl`), and
+goes through the PDK's stock OpenROAD flow on `sky130_fd_sc_hd` for its layout
+(`flow/ctrl_flow.py`). The flow times the paths from `en` to `en_i`, `en_n` and `ready`, and
+from `ready_b` to `ready`, against a 3 ns budget with 0.6 pF on `en_i` and 1.2 pF on
+`en_n`, at `ss_100C_1v60` and `ff_n40C_1v95` with a 5% derate.
+
+| Path | Slack, slow (ns) | Slack, fast (ns) |
+|---|---|---|
+| `en` to `en_i` | 0.93 | 2.16 |
+| `en` to `en_n` | 0.33 | 1.80 |
+| `en` to `ready` | 1.05 | 2.26 |
+| `ready_b` to `ready` | 1.20 | 2.29 |
+
+These are setup slacks against the 3 ns budget from the CI run (`ctrl_flow`, routed, with
+the flow's parasitics). The routed block has no DRC violation and takes 116 um2 of cells.
+The testbench (`ctrl_bench`) drives every input state, `ready_b` unknown and floating
+included, and every transition between two of them, and compares the RTL and the
+synthesised netlist with a reference model: 840 checks, no failure. The reset test
+(`ctrl_reset`) starts both from power-up with unknown inputs and finds no unknown or
+floating output once `en` is low: 84 checks. The analog benches simulate the Yosys
+netlist, which drives `en_n` with `inv_16` and `en_i` with `buf_8`. The OpenROAD flow
+synthesises and sizes its own netlist from the same RTL, and that netlist is timed and
+routed but not simulated.
+
+## Model
+
+The Python model in `model/` holds the charge amplifier's gain with its low and high poles,
+the follower's gain and coupling corner, the back termination, the EMF-referred noise, the
+clamp levels and the recovery constant after a pulse. The `model` bench fits every circuit
+parameter from block runs at the corner it runs at, with the core extracted, and compares
+the model's 40 MHz gain with a whole-chain `.ac` in the same run (`model_gain` above).
+`doc/model_fit.md` has the equations and the fitted values at each corner,
+`doc/model_train.md` long pulse-echo trains, and `doc/model_snr.md` SNR against echo
+amplitude, all from `make model-records`.
+
+The model's echo error after a pulse comes only from the offset that the pulse leaves at
+the LNA output. For small echoes the `pulse` bench on transistors is the figure to use.
+
 ## Waveforms
+
+![Gain at the five corners](plots/gain_corners.png)
+
+The gain from the echo EMF to the load at the five corners (`make plots`, extracted core).
+The shaded band is 20 to 80 MHz, where the flatness row applies.
+
+![One pulse at tt](plots/pulse_tt.png)
+
+One 100 V pulse at 100 ns and a 1 mV echo 600 ns later at tt (`make plots`, extracted
+core). The input is held between about -0.3 V and vdd + 0.34 V and returns to its operating
+point within about 100 ns. The LNA output takes longer to come back, but it is back in its
+linear range well before the echo.
 
 ![One frame at tt](plots/frame_tt.png)
 
-The frame starts disabled, enables at 100 ns, takes the 100 V pulse at 1100 ns and
-receives a 1 mV, four-cycle echo at 1700 ns (`make frame`, tt, extracted core). The input
-is clamped at -0.29 V and vdd + 0.34 V and returns to its operating point within about
-100 ns of the pulse. The output steps into the 1 nF DC block at wake and settles before the
-pulse.
+A whole frame at tt (`make frame`, extracted core): disabled at first, enabled at 100 ns,
+the 100 V pulse at 1100 ns and a 1 mV, four-cycle echo at 1700 ns.
 
 ## Area
 
-The drawn core, `etaclamp_core`, is 137.0 um by 107.3 um, 14 704 um2 (`signoff run
-signoff/etaclamp_core.toml`). The two 5 pF MIM capacitors of the clamp rests take about a
-third of it, with the rests' poly resistors under them. The follower, bias and control
-logic are not drawn yet, so no macro area is given.
+The drawn core, `etaclamp_core`, is 137.0 um by 107.3 um, 14 704 um2 (`signoff run signoff/etaclamp_core.toml`).
+The two 5 pF MIM capacitors of the clamp rests take about a third of it, with the rests'
+poly resistors under them.
+
+The follower, bias and control logic are not drawn. Drawn at the core's own density of
+1.98 um2 of layout for each um2 of device, they would add about 8 100 um2, so the
+macro would be about 22 800 um2 before the wiring between blocks and the supply ring
+(`make area`, `doc/area_estimate.txt`).
 
 ![The drawn core](plots/etaclamp_core.png)

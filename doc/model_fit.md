@@ -17,20 +17,20 @@ where HP and LP are single poles, f_tx is Rtx against the transducer node, and f
 | The follower fed from 1 kohm into the load (`.ac`, output impedance, `.noise`) | `a_f`, `f_c`, `Rout`, follower noise |
 | The core in the chain's surroundings, the monocycle up and down for 1 us, and a 0.5 V tone burst | input clamp levels, offset at 600 ns, recovery constant, output range |
 
-The figures below are the model's, fitted at each corner named (tt from `model_tt.json`, ss from `model_ss.json`, ff from `model_ff.json`, sf from `model_sf.json`, fs from `model_fs.json`). Only the chain's gain and SNR come from the transistor chain, run by the same bench at the same corner.
+The figures below are the model's, fitted at each corner named (tt from `model_tt.json`, ss from `model_ss.json`, ff from `model_ff.json`, sf from `model_sf.json`, fs from `model_fs.json`) and written by `make model-records`. Only the chain's gain and SNR come from the transistor chain, run by the same bench at the same corner.
 
 | Corner | Pair capacitance (pF) | Cs / Csrc (pF) | A0 | Cf_eff (fF) | Low pole (MHz) | High pole (MHz) | Follower and load at 40 MHz (dB) | Model gain (dB) | Chain gain (dB) | Difference (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.75 | 1.026 / 2.358 | 29.4 | 256 | 5.1 | 350 | -6.94 | 5.00 | 5.00 | 0.000 |
-| ss | 1.74 | 1.027 / 2.358 | 34.8 | 237 | 5.0 | 232 | -7.38 | 5.14 | 5.11 | 0.021 |
+| ss | 1.74 | 1.027 / 2.358 | 34.8 | 237 | 5.0 | 232 | -7.38 | 5.13 | 5.11 | 0.021 |
 | ff | 1.77 | 1.022 / 2.364 | 22.3 | 296 | 5.4 | 448 | -6.66 | 4.00 | 4.00 | 0.007 |
-| sf | 1.77 | 1.022 / 2.364 | 29.6 | 262 | 4.2 | 254 | -7.60 | 4.07 | 4.06 | 0.013 |
-| fs | 1.77 | 1.022 / 2.364 | 22.8 | 288 | 7.5 | 303 | -6.85 | 3.92 | 3.93 | 0.014 |
+| sf | 1.77 | 1.022 / 2.364 | 29.6 | 262 | 4.2 | 254 | -7.60 | 4.07 | 4.05 | 0.013 |
+| fs | 1.77 | 1.022 / 2.364 | 22.8 | 288 | 7.5 | 303 | -6.85 | 3.91 | 3.92 | 0.014 |
 
 | Corner | LNA gate noise (nV/rtHz) | Input current noise (pA/rtHz) | Rf alone (pA/rtHz) | Follower noise at the load, in band (nV/rtHz) | Output range (V) | Recovery, up / down (ns) | Model SNR (dB) | Chain SNR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.98 | 0.37 | 0.36 | 1.45 | -0.72 to +0.82 | 229 / 225 | 26.56 | 26.58 |
+| tt | 0.98 | 0.38 | 0.36 | 1.45 | -0.72 to +0.82 | 229 / 225 | 26.55 | 26.57 |
 | ss | 1.12 | 0.34 | 0.33 | 1.20 | -0.70 to +0.81 | 227 / 226 | 25.97 | 26.03 |
-| ff | 1.02 | 0.44 | 0.43 | 1.84 | -0.78 to +0.87 | 229 / 198 | 25.90 | 25.91 |
-| sf | 1.31 | 0.37 | 0.37 | 1.33 | -0.64 to +0.75 | 205 / 206 | 24.56 | 24.63 |
-| fs | 1.23 | 0.49 | 0.51 | 1.85 | -0.82 to +0.91 | 229 / 172 | 24.70 | 24.74 |
+| ff | 1.02 | 0.45 | 0.43 | 1.84 | -0.78 to +0.87 | 229 / 198 | 25.89 | 25.89 |
+| sf | 1.31 | 0.38 | 0.37 | 1.33 | -0.64 to +0.75 | 205 / 206 | 24.55 | 24.62 |
+| fs | 1.23 | 0.49 | 0.51 | 1.85 | -0.82 to +0.91 | 229 / 172 | 24.69 | 24.73 |

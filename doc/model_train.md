@@ -1,6 +1,6 @@
 # Pulse-echo trains on the model
 
-Every figure here comes from the Python model (`model/`), fitted by the `model` bench at each corner named (tt from `model_tt.json`, ss from `model_ss.json`, ff from `model_ff.json`, sf from `model_sf.json`, fs from `model_fs.json`), with `etaclamp_core` extracted. None is a transistor run.
+Written by `make model-records`. Every figure here comes from the Python model (`model/`), fitted by the `model` bench at each corner named (tt from `model_tt.json`, ss from `model_ss.json`, ff from `model_ff.json`, sf from `model_sf.json`, fs from `model_fs.json`), with `etaclamp_core` extracted. None is a transistor run.
 
 Each train holds 36 frames of 12 us. A frame starts with the 100 V pulse, up or down, and carries four-cycle Hann echoes 0.6, 0.8, 1, 1.5, 2, 3, 5, 7, 10 us after it, all of one EMF amplitude. The frames step through every amplitude from 10 uV to 100 mV in half decades with both polarities, and the sequence is run 2 times over. Each echo is read as the pulse bench reads it (40 MHz amplitude at the load, inverted echo runs, half difference) and set against the same echo with the pulser silent. The compression is the silent echo against the model's small-signal gain.
 
@@ -8,24 +8,24 @@ In the model the pulse leaves the LNA output offset by the level fitted 600 ns a
 
 | Corner (model) | Input during the pulse, up / down (V) | Recovery constant, up / down (ns) | 1 mV echo at 600 ns (dB) | Worst echo error at 600 ns (dB) | Worst echo error, 1 us or later (dB) | Compression at 100 mV (dB) | Change between passes (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.29 to vdd + 0.34 / -0.31 to vdd + 0.34 | 229 / 225 | 0.067 | 0.110 | 0.009 | -0.43 | 1.6e-08 |
-| ss | -0.32 to vdd + 0.39 / -0.34 to vdd + 0.38 | 227 / 226 | 0.024 | 0.135 | 0.010 | -0.20 | 3.1e-08 |
-| ff | -0.26 to vdd + 0.31 / -0.27 to vdd + 0.31 | 229 / 198 | 0.151 | 0.152 | 0.011 | -0.98 | 5.4e-09 |
-| sf | -0.37 to vdd + 0.39 / -0.39 to vdd + 0.38 | 205 / 206 | 0.038 | 0.087 | 0.006 | -0.44 | 3.4e-08 |
-| fs | -0.30 to vdd + 0.41 / -0.32 to vdd + 0.41 | 229 / 172 | 0.363 | 0.374 | 0.037 | -1.68 | 3.4e-09 |
+| tt | -0.28 to vdd + 0.35 / -0.29 to vdd + 0.35 | 229 / 225 | 0.067 | 0.109 | 0.009 | -0.43 | 1.6e-08 |
+| ss | -0.31 to vdd + 0.39 / -0.32 to vdd + 0.39 | 227 / 226 | 0.023 | 0.134 | 0.010 | -0.20 | 3.1e-08 |
+| ff | -0.26 to vdd + 0.31 / -0.25 to vdd + 0.31 | 229 / 198 | 0.150 | 0.152 | 0.011 | -0.98 | 5.4e-09 |
+| sf | -0.36 to vdd + 0.40 / -0.37 to vdd + 0.40 | 205 / 206 | 0.038 | 0.087 | 0.006 | -0.44 | 3.4e-08 |
+| fs | -0.29 to vdd + 0.39 / -0.30 to vdd + 0.39 | 229 / 172 | 0.362 | 0.373 | 0.036 | -1.68 | 3.4e-09 |
 
 Echo error by delay and amplitude, tt fit (model, dB, the worse polarity):
 
 | Amplitude | 0.6 us | 0.8 us | 1 us | 1.5 us | 2 us | 3 us | 5 us | 7 us | 10 us |
 |---|---|---|---|---|---|---|---|---|---|
 | 10 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | +0.000 | +0.000 | +0.000 |
-| 31.6 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | +0.000 | +0.000 | +0.000 |
-| 100 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | +0.000 | -0.000 | +0.000 |
-| 316 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 | -0.000 |
-| 1 mV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 | +0.000 |
-| 3.16 mV | -0.067 | -0.010 | -0.002 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 | -0.000 |
-| 10 mV | -0.070 | -0.011 | -0.002 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 | +0.000 |
+| 31.6 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | +0.000 | +0.000 | -0.000 |
+| 100 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | +0.000 | -0.000 | -0.000 |
+| 316 uV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 |
+| 1 mV | -0.067 | -0.010 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 | -0.000 |
+| 3.16 mV | -0.067 | -0.010 | -0.002 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 |
+| 10 mV | -0.069 | -0.011 | -0.002 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | +0.000 |
 | 31.6 mV | -0.083 | -0.017 | -0.004 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 |
-| 100 mV | -0.110 | -0.028 | -0.009 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 |
+| 100 mV | -0.109 | -0.028 | -0.009 | -0.001 | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 |
 
 ![Model pulse-echo train, tt fit](plots/model_train.png)
