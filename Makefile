@@ -5,7 +5,7 @@ CONFIG := signoff/etaclamp.toml
 
 .PHONY: all ctrl tables layout test check signoff frame sweep-diode crossings noise-budget plots area model-records datasheet clean
 
-all: ctrl
+all: ctrl layout
 
 ctrl:
 	./flow/build_ctrl.sh
@@ -19,16 +19,16 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run $(CONFIG)
 
 check: test signoff
 
-frame: ctrl
+frame: ctrl layout
 	signoff sim $(CONFIG) frame --corner tt
 	$(PYTHON) doc/plot_frame.py build/signoff/etaclamp.sim.frame/spec/frame/tt doc/plots/frame_tt.png
 
-sweep-diode: ctrl
+sweep-diode: ctrl layout
 	mkdir -p build
 	signoff sim $(CONFIG) ac_cd noise_cd --corner tt,ss,ff,sf,fs --at cd=0,1e-12,2e-12,3e-12,4e-12 > build/sweep_diode.log || true
 	{ echo "# Written by make sweep-diode with the core extracted, $$(date -u +%F)"; grep -E '^(ac_cd|noise_cd) ' build/sweep_diode.log; } > doc/sweep_diode.txt
@@ -56,7 +56,7 @@ model-records: ctrl layout
 datasheet:
 	$(PYTHON) doc/datasheet_tables.py $(CONFIG) build/signoff/etaclamp/spec/values.csv doc/datasheet.md
 
-crossings: ctrl
+crossings: ctrl layout
 	$(PYTHON) benches/crossings.py $(CROSSINGS)
 
 clean:

@@ -134,6 +134,12 @@ A few figures need a word:
 - `model_gain` is the model's gain at 40 MHz against the transistor chain's at the same
   corner (see Model).
 
+The gain depends on the pulser's diode pair, whose capacitance loads the transducer node.
+At tt it falls by 3.3 dB for the first picofarad a diode and by 1.5 dB for the fourth
+(`doc/sweep_diode.txt`, from `make sweep-diode`, extracted core). With 3 pF a diode it is
+0.4 dB at tt and below 0 dB at ff and sf, so a pulser with a larger pair than the 0.87 pF
+one simulated here loses gain and SNR accordingly.
+
 ## Operating point
 
 From the `op` bench (`signoff sim` at each corner, schematic), which builds the core from
