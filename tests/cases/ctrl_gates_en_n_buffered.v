@@ -1,4 +1,4 @@
-// etaclamp_ctrl as kit cells, with en_n from a buffer in place of the inverter
+// Deliberate test bug: etaclamp_ctrl as kit cells, with en_n from a buffer in place of the inverter
 
 module etaclamp_ctrl (en, ready_b, en_i, en_n, ready);
   input en;

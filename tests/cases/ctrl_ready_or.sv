@@ -1,4 +1,4 @@
-// etaclamp_ctrl with ready as the OR of en and ready_b
+// Deliberate test bug: etaclamp_ctrl with ready as the OR of en and ready_b
 
 module etaclamp_ctrl (
     input  logic en,
