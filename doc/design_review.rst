@@ -258,3 +258,47 @@ changed circuit, with short schematic runs (``pulse``, ``pulse_off``, ``loop``, 
        series poly cut to 2.1 kohm, so that ``loop`` finds every hold current from 1 to
        100 uA with its follower conducting at every corner.
      - ``pulse`` (``lna_offset_600ns_mv``), row ``limiter_stability``.
+
+Review of the clamp drain poly
+------------------------------
+
+The drain poly of R2 was reviewed in the same way, from the schematics, the layout script
+and the PDK's technology files, with short schematic runs of ``release`` and ``pulse`` and a
+copy of the schematic core with the drawn metal lumped in as resistors (3 ohm on the input
+path, 7.5 ohm and 5 ohm in series with the n and p drain poly, estimated from the drawn
+widths and lengths and the sheet resistances of metal 2 and metal 3). Two faults were
+found. The worst drain-source voltage, the clamp's saturation at the peak, its turn-on,
+the resistor's heating over a pulse and a pulse train, the via counts, the clamps' leakage
+at rest and the source body bias showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5
+     - The 43 mA of the conducting clamp reaches it through about 3 ohm of metal: the 1 um
+       metal 3 input lane, about 45 um from the port label to each clamp, and the 1 um
+       metal 2 input bus along the fingers. Signoff extracts the core with capacitance
+       only, so no bench sees it. With the lumped metal, the ``in`` port reaches vdd +
+       0.56 V at ss, 1.62 V, 85 C, over the 0.5 V limit, and -0.495 V on the low side,
+       while the clamp source stays at vdd + 0.43 V.
+     - high
+     - Not fixed. The input lane and buses must be widened until the port sits within a
+       few tens of millivolts of the clamp source at 43 mA, and checked with the core
+       extracted with wire resistance.
+     - ``review_input_metal`` in ``signoff/pending``.
+   * - R6
+     - The drain poly's wiring is 1 um metal 2 (about 7.5 ohm on the n side and 5 ohm on the
+       p side), which adds to the poly and raises the clamp levels by 15 to 18 mV at ss,
+       85 C through DIBL. It carries 43 mA per um at the peak, against the PDK's metal 2
+       ratings of 2.8 mA/um average and 6.1 mA/um rms. The specification gives no pulse
+       rate, so the electromigration check cannot be decided, and the PDK gives no
+       current rule for ``res_high_po``.
+     - medium
+     - Not fixed, with R5.
+     - ``review_input_metal`` in ``signoff/pending``.

@@ -74,7 +74,8 @@ to 15.6 mW at 1.98 V on ff and fs. The drawn core passes DRC, LVS and extraction
 `signoff run signoff/etaclamp_core.toml`, and all four planted faults (two in circuits, one
 in the layout, one in the logic) are caught.
 
-Every row is met at every corner, and both sign-off runs end in SIGNOFF PASS. The power-down
+Every row is met at every corner on the sign-off extraction, and both sign-off runs end in
+SIGNOFF PASS. The power-down
 current misses its stretch row, mostly through the limiter's replica rests, which keep the
 clamps armed while the macro is disabled and were tripled to keep the clamps' drain-source
 voltage in range (`doc/design_notes.md`). One part of the specification stays open in
@@ -82,6 +83,13 @@ voltage in range (`doc/design_notes.md`). One part of the specification stays op
 themselves, not clamps switched by feedback inverters on the LNA output as the
 specification's technique says. Three attempts at that are recorded in
 `doc/design_notes.md`, "The second limiter".
+
+A review of the drawn clamps found that the 43 mA clamp current reaches them through about
+3 ohm of input metal, which the sign-off extraction (capacitance only) does not see. With
+that metal lumped into the schematic core, the `in` port reaches vdd + 0.56 V at ss, 1.62 V,
+85 C, over the 0.5 V limit. This fault is open in `signoff/pending` as
+`review_input_metal` (`doc/design_review.rst`, R5 and R6), so the clamp rows are met only
+on an extraction without wire resistance.
 
 ## Sign-off
 
