@@ -286,7 +286,9 @@ at rest and the source body bias showed no fault.
        metal 2 input bus along the fingers. Signoff extracts the core with capacitance
        only, so no bench sees it. With the lumped metal, the ``in`` port reaches vdd +
        0.56 V at ss, 1.62 V, 85 C, over the 0.5 V limit, and -0.495 V on the low side,
-       while the clamp source stays at vdd + 0.43 V.
+       while the clamp source stays at vdd + 0.43 V. A ``pulse`` run on the core extracted
+       with wire resistance (a scratch configuration with ``parasitics = "rc"``, ss,
+       1.62 V, 85 C) puts the port at -0.57 V and vdd + 0.68 V.
      - high
      - Not fixed. The input lane and buses must be widened until the port sits within a
        few tens of millivolts of the clamp source at 43 mA, and checked with the core

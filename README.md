@@ -84,10 +84,10 @@ themselves, not clamps switched by feedback inverters on the LNA output as the
 specification's technique says. Three attempts at that are recorded in
 `doc/design_notes.md`, "The second limiter".
 
-A review of the drawn clamps found that the 43 mA clamp current reaches them through about
-3 ohm of input metal, which the sign-off extraction (capacitance only) does not see. With
-that metal lumped into the schematic core, the `in` port reaches vdd + 0.56 V at ss, 1.62 V,
-85 C, over the 0.5 V limit. This fault is open in `signoff/pending` as
+A review of the drawn clamps found that the 43 mA clamp current reaches them through the
+resistance of the drawn input metal, which the sign-off extraction (capacitance only) does
+not see. With the core extracted with wire resistance, one `pulse` run at ss, 1.62 V, 85 C
+puts the `in` port at -0.57 V and vdd + 0.68 V, over the 0.5 V limits. This fault is open in `signoff/pending` as
 `review_input_metal` (`doc/design_review.rst`, R5 and R6), so the clamp rows are met only
 on an extraction without wire resistance.
 

@@ -134,10 +134,10 @@ A few figures need a word:
 - `model_gain` is the model's gain at 40 MHz against the transistor chain's at the same
   corner (see Model).
 - The clamp levels (`clamp_low`, `clamp_high` and their project rows) come from an
-  extraction with capacitance only. The drawn input lane and buses add about 3 ohm between
-  the `in` port and the clamps, which at the 43 mA peak would put the port at vdd + 0.56 V
-  at ss, 1.62 V, 85 C, over the 0.5 V limit (estimate with lumped metal on the schematic
-  core, `doc/design_review.rst`, R5). This is open, and the input metal must be widened.
+  extraction with capacitance only. The drawn input lane and buses add resistance between
+  the `in` port and the clamps. With the core extracted with wire resistance, one `pulse`
+  run at ss, 1.62 V, 85 C puts the port at -0.57 V and vdd + 0.68 V, over the 0.5 V limits
+  (`doc/design_review.rst`, R5). This is open, and the input metal must be widened.
 
 The gain depends on the pulser's diode pair, whose capacitance loads the transducer node.
 At tt it falls by 3.3 dB for the first picofarad a diode and by 1.5 dB for the fourth
