@@ -333,19 +333,6 @@ def limiter_figures(cases, min_share=0.8):
     return figures, void
 
 
-def failure(returncode, log, folder, tables):
-    """Why an ngspice run is void, or "" if it is not."""
-    if returncode != 0:
-        return f"ngspice exited with {returncode}"
-    found = re.search(r"(?im)^.*(\berror|\bfatal\b|\baborted\b|timestep too small).*$", log)
-    if found:
-        return found[0].strip()
-    missing = [table for table in tables if not (folder / table).is_file() or (folder / table).stat().st_size == 0]
-    if missing:
-        return f"no table {', '.join(missing)}"
-    return ""
-
-
 def simulate(name, body, tables):
     """Run NAME.sp of the header, the cells, the surroundings and BODY in the run folder."""
     deck = FOLDER / f"{name}.sp"
@@ -355,7 +342,7 @@ def simulate(name, body, tables):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (FOLDER / f"{name}.log").write_text(log)
-    reason = failure(done.returncode, log, FOLDER, tables)
+    reason = measure.ngspice_failure(done.returncode, log, FOLDER, tables)
     if reason:
         raise SystemExit(f"loop: ngspice failed on {name} ({reason}); see {FOLDER / (name + '.log')}")
 

@@ -398,6 +398,21 @@ def _wrap_deg(angle):
     return wrapped
 
 
+# Runs
+
+def ngspice_failure(returncode, log, folder, tables):
+    """Why an ngspice run that should write `tables` in `folder` is void, or "" if it is not."""
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
+    found = re.search(r"(?im)^.*(\berror|\bfatal\b|\baborted\b|timestep too small|singular matrix).*$", log)
+    if found:
+        return found[0].strip()
+    missing = [table for table in tables if not (Path(folder) / table).is_file() or (Path(folder) / table).stat().st_size == 0]
+    if missing:
+        return f"no table {', '.join(missing)}"
+    return ""
+
+
 # Figures
 
 def rise_time_after(time, signal, level, start):

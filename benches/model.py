@@ -85,19 +85,6 @@ LOAD = environment("cblock", "rload")
 
 # Runs
 
-def failure(returncode, text, tables):
-    """Why an ngspice run is void, or "" if it is not."""
-    if returncode != 0:
-        return f"ngspice exited with {returncode}"
-    found = re.search(r"(?im)^.*(\berror|\bfatal\b|\baborted\b|timestep too small|singular matrix).*$", text)
-    if found:
-        return found[0].strip()
-    missing = [table for table in tables if not (FOLDER / table).is_file() or (FOLDER / table).stat().st_size == 0]
-    if missing:
-        return f"no table {', '.join(missing)}"
-    return ""
-
-
 def simulate(name, body, control, tables):
     """Run NAME.sp of the header, the cells and BODY, and read back its tables."""
     deck = FOLDER / f"{name}.sp"
@@ -110,7 +97,7 @@ def simulate(name, body, control, tables):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (FOLDER / f"{name}.log").write_text(text)
-    reason = failure(done.returncode, text, tables)
+    reason = measure.ngspice_failure(done.returncode, text, FOLDER, tables)
     if reason:
         raise SystemExit(f"model: ngspice failed on {name} ({reason}); see {FOLDER / (name + '.log')}")
     log(f"model: {name} took {time.monotonic() - started:.1f} s")

@@ -567,7 +567,7 @@ def ngspice(deck, folder):
 ], ids=["clean", "table missing", "error with exit 0", "exit 1"])
 def test_failure_of_ngspice_runs(tmp_path, deck, tables, reason):
     returncode, log = ngspice(deck, tmp_path)
-    assert loop.failure(returncode, log, tmp_path, tables) == reason
+    assert measure.ngspice_failure(returncode, log, tmp_path, tables) == reason
 
 
 @pytest.mark.parametrize("line", [
@@ -580,12 +580,12 @@ def test_failure_of_ngspice_runs(tmp_path, deck, tables, reason):
 def test_failure_in_log_with_exit_0(tmp_path, line):
     (tmp_path / "lna_1.txt").write_text("frequency v(probe_x)\n1e5 1\n")
     log = f"Circuit: * lna\n\nNo. of Data Rows : 241\n{line}\nNote: Simulation executed from .control section\n"
-    assert loop.failure(0, log, tmp_path, ["lna_1.txt"]) == line.strip()
+    assert measure.ngspice_failure(0, log, tmp_path, ["lna_1.txt"]) == line.strip()
 
 
 def test_failure_of_empty_table(tmp_path):
     (tmp_path / "lna_1.txt").write_text("")
-    assert loop.failure(0, "No. of Data Rows : 241\n", tmp_path, ["lna_1.txt"]) == "no table lna_1.txt"
+    assert measure.ngspice_failure(0, "No. of Data Rows : 241\n", tmp_path, ["lna_1.txt"]) == "no table lna_1.txt"
 
 
 # loop.wire_loads and loop.coupling_parameters
@@ -721,7 +721,7 @@ def bisection(folder, deck, hold_line, cases, current, sign):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     tables = [f"{name}{suffix}.txt" for name in cases for suffix in ("_op", "_1", "_2")]
-    assert loop.failure(done.returncode, done.stdout + done.stderr, folder, tables) == ""
+    assert measure.ngspice_failure(done.returncode, done.stdout + done.stderr, folder, tables) == ""
     results = {}
     for name in cases:
         point = measure.read_table(folder / f"{name}_op.txt")
