@@ -21,7 +21,7 @@ PULSE_OFF = """
 [[bench]]
 name = "pulse_off"
 deck = "benches/pulse_off.sp"
-post = "python3 benches/post_pulse_off.py"
+post = "python3 benches/post_excursion.py pulse_off off_"
 """
 
 

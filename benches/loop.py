@@ -371,7 +371,7 @@ if __name__ == "__main__":
     HEADER = Path(os.environ["SIGNOFF_HEADER"])
     SURROUNDINGS = f"""
 .include "{FIXTURE}"
-{coupling_parameters((ROOT / "benches" / "environment.inc").read_text())}
+{coupling_parameters((ROOT / "benches" / "transducer.inc").read_text())}
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 venable ena 0 {{vdd}}

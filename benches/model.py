@@ -61,7 +61,7 @@ def top_body():
     return lines, core[0]
 
 
-ENVIRONMENT_TEXT = ENVIRONMENT.read_text()
+ENVIRONMENT_TEXT = surroundings.bench_text()
 ENVIRONMENT_LINES = spice.elements(ENVIRONMENT_TEXT)
 VALUES = surroundings.read(ENVIRONMENT_TEXT, AC_BODY.read_text())
 BLOCKS, CORE_LINE = top_body()
@@ -74,7 +74,7 @@ if BODY_PARAMETERS is None:
 def environment(*names):
     missing = [name for name in names if name not in ENVIRONMENT_LINES]
     if missing:
-        raise SystemExit(f"model: benches/environment.inc has no {', '.join(missing)}")
+        raise SystemExit(f"model: benches/transducer.inc and environment.inc have no {', '.join(missing)}")
     return "\n".join(ENVIRONMENT_LINES[name] for name in names) + "\n"
 
 

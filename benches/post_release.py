@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[0:0] = [str(ROOT / "benches"), str(ROOT / "layout")]
+import electromigration  # noqa: E402
+import etaclamp_core as layout  # noqa: E402
 import measure  # noqa: E402
 
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
@@ -50,8 +53,21 @@ for wave in runs:
     stress["n"].append(float(np.max(wave[DRAIN_N][during] - wave["v(in)"][during])))
     stress["p"].append(float(np.max(wave["v(in)"][during] - wave[DRAIN_P][during])))
 
+# pulse rate that the drawn paths carry, from the larger charge and squared current of the two polarities
+paths = layout.clamp_paths()
+rate, peak = {}, []
+for side, name in (("n", CLAMP_N), ("p", CLAMP_P)):
+    integrals = [electromigration.pulse_integrals(wave["time"], wave[name]) for wave in runs]
+    charge = measure.worst([value[0] for value in integrals], "max")
+    square = measure.worst([value[1] for value in integrals], "max")
+    rate[side] = electromigration.rate_limit_hz(paths[side], charge, square)[0]
+    peak += [electromigration.poly_peak_ma_per_um(wave[name], layout.drain_poly_width()) for wave in runs]
+
 print(f"clamp_n_600ns_ua = {measure.worst(held['n'], 'max') * 1e6:.4f}")
 print(f"clamp_p_600ns_ua = {measure.worst(held['p'], 'max') * 1e6:.4f}")
 print(f"clamp_firings_after_pulse = {clamp_firings}")
 print(f"clamp_n_vds_max_v = {measure.worst(stress['n'], 'max'):.4f}")
 print(f"clamp_p_vds_max_v = {measure.worst(stress['p'], 'max'):.4f}")
+print(f"pulse_rate_n_khz = {rate['n'] * 1e-3:.1f}")
+print(f"pulse_rate_p_khz = {rate['p'] * 1e-3:.1f}")
+print(f"drain_poly_peak_ma_per_um = {measure.worst(peak, 'max'):.3f}")

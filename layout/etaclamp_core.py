@@ -122,11 +122,16 @@ def draw(cell, layer, x0, y0, x1, y1):
     return Box(layer, x0, y0, x1, y1)
 
 
+def cut_count(length, size, space, margin):
+    """How many cuts of one size fit along a length, at least margin from either end."""
+    return (length - 2 * margin + space) // (size + space)
+
+
 def cuts(cell, layer, box, size, space, margin):
     """A centred array of cuts of size (x, y) in box, at least margin (x, y) from its edges."""
     (x0, y0, x1, y1), (width, height), (margin_x, margin_y) = box, size, margin
-    columns = (x1 - x0 - 2 * margin_x + space) // (width + space)
-    rows = (y1 - y0 - 2 * margin_y + space) // (height + space)
+    columns = cut_count(x1 - x0, width, space, margin_x)
+    rows = cut_count(y1 - y0, height, space, margin_y)
     if columns < 1 or rows < 1:
         raise ValueError(f"no {layer} cut fits in {box}")
     left = x0 + (x1 - x0 - columns * width - (columns - 1) * space) // (2 * GRID) * GRID
@@ -411,17 +416,21 @@ PAD = 400
 
 
 def stack(cell, box, low, high):
-    """Metal on every level from low to high over box, with the cuts between."""
+    """Metal on every level from low to high over box, with the cuts between; the cuts by layer."""
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    placed = {}
     for upper in levels[1:]:
         name, size, space, margin = VIAS[upper]
-        cuts(cell, name, box, (size, size), space, (margin, margin))
+        placed[name] = len(cuts(cell, name, box, (size, size), space, (margin, margin)))
     for layer in levels:
         draw(cell, layer, *box)
+    return placed
 
 
-def wire(cell, layer, x0, y0, x1, y1, pins=()):
-    """A wire, with a via stack where it crosses each pin on another metal."""
+def wire(cell, layer, x0, y0, x1, y1, pins=(), stacks=None):
+    """A wire, with a via stack where it crosses each pin on another metal.
+
+    The cut counts of each stack go into the list stacks, where one is given."""
     line = draw(cell, layer, x0, y0, x1, y1)
     for pin in pins:
         box = [max(x0, pin.x0), max(y0, pin.y0), min(x1, pin.x1), min(y1, pin.y1)]
@@ -432,8 +441,16 @@ def wire(cell, layer, x0, y0, x1, y1, pins=()):
         for low, high in ((0, 2), (1, 3)):
             short = half_up(PAD - (box[high] - box[low]))
             box[low], box[high] = box[low] - short, box[high] + short
-        stack(cell, tuple(box), *sorted((pin.layer, layer), key=METALS.index))
+        placed = stack(cell, tuple(box), *sorted((pin.layer, layer), key=METALS.index))
+        if stacks is not None:
+            stacks.append(placed)
     return line
+
+
+def strap(cell, box):
+    """Metal 3 and 4 over a metal 2 bus, kept 0.3 um from the strap of the bus beside it."""
+    x0, y0, x1, y1 = box
+    stack(cell, (x0, y0 + 50, x1, y1 - 50), "met2", "met4")
 
 
 def jumper(cell, x, pins, width=PAD):
@@ -456,6 +473,21 @@ TRUNK = 800
 LANE_PITCH = 800
 RAIL = 3000
 CAP_OFFSET = 66300
+
+# clamp current paths
+# The pulse drives up to 43 mA through each clamp, so the input lane, the clamp buses and the
+# drain wiring are wide stacks of metal 2 to metal 4, and the rail stubs are tall.
+IN_LANE = 8000
+CLAMP_BUS = 3000
+RAIL_STUB = 3000
+GATE_FEED = 3500
+
+# Fingers, finger width and replica width (um) of each clamp. The n clamp's fingers are 5 um
+# long, so each gate's poly is short and the gates keep still while the input's edge passes.
+CLAMPS = {"n": (60, 5.0, 0.6), "p": (100, 10.0, 0.75)}
+
+# Segment width, length and columns of each clamp's drain resistor, two rows in parallel
+DRAIN_POLY = (5.73, 0.52, 3)
 
 
 def inverter_half(cell, model, length, group, keeper_width, nets, keepers, x, y):
@@ -600,9 +632,10 @@ def clamp(cell, kind, x, y):
     and its drain resistor to the right of the ring."""
     model = {"n": "nfet_01v8", "p": "pfet_01v8"}[kind]
     gate, drain, body = {"n": ("gn", "dn", "vss"), "p": ("gp", "dp", "vdd")}[kind]
-    fingers, replica_width = {"n": (30, 0.6), "p": (100, 1.5)}[kind]
+    fingers, width, replica_width = CLAMPS[kind]
     # The input takes the inner diffusions, so its junction is the smaller one.
-    array = mos_row(cell, model, 10.0, 0.15, "A" * fingers, {"A": ("in", gate, drain)}, x, y, bus_width=1000)
+    array = mos_row(cell, model, width, 0.15, "A" * fingers, {"A": ("in", gate, drain)}, x, y,
+                    bus_width=CLAMP_BUS)
     middle = (array.diffusion.x0 + array.diffusion.x1) // (2 * GRID) * GRID
     replica = mos_row(cell, model, replica_width, 0.15, "A", {"A": (gate, gate, body)},
                       middle - 360, y + 12100)
@@ -614,20 +647,66 @@ def clamp(cell, kind, x, y):
     jumper(cell, tie.x0, [tie, ring[1]])
 
     # drain resistor, its lower bar under the drain bus and its rail end brought up to metal 2
-    resistor = parallel_resistor(cell, 5.73, 0.52, 3, ring[3].x1 + 2000, y)
+    resistor = parallel_resistor(cell, *DRAIN_POLY, ring[3].x1 + 2000, y)
     drain_bus = bus(array, drain)
-    wire(cell, "met2", drain_bus.x1 - PAD, drain_bus.y0, resistor.pin("a").x1, drain_bus.y1, [resistor.pin("a")])
+    strap(cell, (drain_bus.x0, drain_bus.y0, resistor.extent[0], drain_bus.y1))
+    joints = []
+    wire(cell, "met2", drain_bus.x1 - PAD, drain_bus.y0, resistor.pin("a").x1, drain_bus.y1, [resistor.pin("a")],
+         joints)
     end = resistor.pin("b")
-    rail = wire(cell, "met2", end.x0, end.y0, end.x1, end.y0 + 1000, [end])
-    return {"in": bus(array, "in"), "rail": rail, "gate": bar(array, gate), "ring": ring}
+    rail = wire(cell, "met2", end.x0, end.y0, end.x1, end.y0 + RAIL_STUB, [end], joints)
+    return {"in": bus(array, "in"), "rail": rail, "gate": bar(array, gate), "ring": ring,
+            "poly_vias": (joints[0]["via1"], joints[1]["via1"])}
+
+
+def clamp_paths():
+    """What carries each clamp's current from the in port to its rail, as drawn.
+
+    Each piece is a dict of its name and either metals, the width (um) of each stacked metal,
+    or cut, a via layer and its count, with the number of such pieces in parallel.
+    """
+    strip = (CONTACT + 90) / 1000
+    stack_widths = {"met2": CLAMP_BUS / 1000, "met3": (CLAMP_BUS - 100) / 1000, "met4": (CLAMP_BUS - 100) / 1000}
+    strip_vias = (CLAMP_BUS - 2 * 85 + VIA1_SPACE) // (VIA1 + VIA1_SPACE)
+    lane_vias = (cut_count(RAIL, VIA2, VIA2_SPACE, VIAS["met3"][3])
+                 * cut_count(RAIL_STUB, VIA2, VIA2_SPACE, VIAS["met3"][3]))
+    paths = {}
+    for kind, rail in (("n", "vdd"), ("p", "vss")):
+        fingers, width, _ = CLAMPS[kind]
+        to_poly, from_poly = clamp(gdstk.Cell("count"), kind, 0, 0)["poly_vias"]
+        licons = (nm(width) - 2 * DIFF_AROUND_CONTACT + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE)
+        strip_mcons = (licons * CONTACT + (licons - 1) * CONTACT_SPACE + 160 + MCON_SPACE) // (CONTACT + MCON_SPACE)
+        paths[kind] = [
+            {"name": "input lane", "metals": {"met2": IN_LANE / 1000, "met3": IN_LANE / 1000, "met4": IN_LANE / 1000}},
+            {"name": "input bus", "metals": stack_widths},
+            {"name": "input strip vias", "cut": ("via1", strip_vias), "parallel": fingers // 2},
+            {"name": "input strips", "metals": {"met1": strip}, "parallel": fingers // 2},
+            {"name": "input strip contacts", "cut": ("mcon", strip_mcons), "parallel": fingers // 2},
+            {"name": "drain strip contacts", "cut": ("mcon", strip_mcons), "parallel": fingers // 2 + 1},
+            {"name": "drain strips", "metals": {"met1": strip}, "parallel": fingers // 2 + 1},
+            {"name": "drain strip vias", "cut": ("via1", strip_vias), "parallel": fingers // 2 + 1},
+            {"name": "drain bus", "metals": stack_widths},
+            {"name": "drain bus to poly vias", "cut": ("via1", to_poly)},
+            {"name": "poly to rail stub vias", "cut": ("via1", from_poly)},
+            {"name": f"{rail} stub", "metals": {"met2": RAIL_STUB / 1000}},
+            {"name": f"{rail} stub to lane vias", "cut": ("via2", lane_vias)},
+            {"name": f"{rail} lane", "metals": {"met3": RAIL / 1000}},
+        ]
+    return paths
+
+
+def drain_poly_width():
+    """Total width (um) of the parallel segments of one drain resistor."""
+    width, _, columns = DRAIN_POLY
+    return 2 * columns * width
 
 
 def core(name):
     cell = gdstk.Cell(name)
-    left = 3000
+    left = IN_LANE + 2000
 
     # lanes, left to right after the feedback capacitor
-    lanes = {"in": Box("met3", 0, 0, 1000, 0)}
+    lanes = {"in": Box("met3", 0, 0, IN_LANE, 0)}
     start = left + CAP_OFFSET + 5000 + 1400
     for index, net in enumerate(("en", "en_n", "nsrc", "psrc")):
         lanes[net] = Box("met3", start + index * LANE_PITCH, 0, start + index * LANE_PITCH + PAD, 0)
@@ -641,28 +720,34 @@ def core(name):
         on_lane[net].append(draw(cell, "met2", pin.x1 - PAD, pin.y0, lanes[net].x1, pin.y0 + height))
 
     def in_to_lane(pin):
-        on_lane["in"].append(draw(cell, "met2", lanes["in"].x0, pin.y0, pin.x0 + PAD, pin.y1))
+        strap(cell, (lanes["in"].x1, pin.y0, pin.x1, pin.y1))
+        on_lane["in"].append(Box("met2", lanes["in"].x0, pin.y0, pin.x1, pin.y1))
 
-    def ring_to(net, ring):
-        side = ring[3]
-        middle = side.centre[1]
-        on_lane[net].append(wire(cell, "met2", side.x0, middle, lanes[net].x1, middle + PAD, [side]))
+    def rail_to(net, rail):
+        out_to(net, rail, rail.y1 - rail.y0)
+
+    def ring_to(net, ring, rail):
+        """The ring's right side to its lane, clear above the clamp's rail stub."""
+        side, low = ring[3], rail.y1 + 1000
+        on_lane[net].append(wire(cell, "met2", side.x0, low, lanes[net].x1, low + PAD, [side]))
 
     # n clamp
     n_clamp = clamp(cell, "n", left, 3000)
     in_to_lane(n_clamp["in"])
-    out_to("vdd", n_clamp["rail"], 1000)
-    ring_to("vss", n_clamp["ring"])
+    rail_to("vdd", n_clamp["rail"])
+    ring_to("vss", n_clamp["ring"], n_clamp["rail"])
 
     # n clamp rest: 160 um of poly under its 5 pF decoupling
     gn = n_clamp["gate"]
     cap_n = mim_cap(cell, 50.0, 50.0, column, 200)
-    rest_n = poly_resistor(cell, 0.35, 160.0, column + 3000, gn.y0 + 25 - 3 * 850, segments=4)
-    wire(cell, "met2", gn.x1 - PAD, gn.y0, rest_n.pin("b").x1, gn.y0 + PAD, [rest_n.pin("b")])
+    rest_n = poly_resistor(cell, 0.35, 160.0, column + 3000, gn.y0 + GATE_FEED - 2950, segments=4)
+    wire(cell, "met2", gn.x1 - PAD, rest_n.pin("b").y0 - 25, rest_n.pin("b").x1, rest_n.pin("b").y0 + 375,
+         [rest_n.pin("b")])
     on_lane["vdd"].append(wire(cell, "met2", lanes["vdd"].x0, rest_n.pin("a").y0 - 25, rest_n.pin("a").x1,
                                rest_n.pin("a").y0 + 375, [rest_n.pin("a")]))
-    stack(cell, (start - 2200, gn.y0, start - 1500, gn.y0 + PAD), "met2", "met4")
-    draw(cell, "met4", start - 2200, gn.y0, cap_n.pin("top").x0 + 2000, gn.y0 + PAD)
+    draw(cell, "met2", gn.x1 - PAD, gn.y0, start - 1500, gn.y0 + GATE_FEED)
+    stack(cell, (start - 3500, gn.y0, start - 1500, gn.y0 + GATE_FEED), "met2", "met4")
+    draw(cell, "met4", start - 3500, gn.y0, cap_n.pin("top").x0 + 2000, gn.y0 + GATE_FEED)
     draw(cell, "met3", lanes["vss"].x0, 25000, cap_n.pin("bottom").x1, 27000)
 
     # LNA
@@ -681,26 +766,31 @@ def core(name):
     # p clamp
     p_clamp = clamp(cell, "p", left, 92300)
     in_to_lane(p_clamp["in"])
-    out_to("vss", p_clamp["rail"], 1000)
-    ring_to("vdd", p_clamp["ring"])
+    rail_to("vss", p_clamp["rail"])
+    ring_to("vdd", p_clamp["ring"], p_clamp["rail"])
 
     # p clamp rest, its plate reached from above
     gp = p_clamp["gate"]
     cap_p = mim_cap(cell, 50.0, 50.0, column, 51800)
     rest_p = poly_resistor(cell, 0.35, 160.0, column + 3000, 96100, segments=4)
     plate_tap = column + 10000
-    gp_line = draw(cell, "met2", gp.x1 - PAD, gp.y0, plate_tap + PAD, gp.y0 + PAD)
+    gp_line = draw(cell, "met2", gp.x1 - PAD, gp.y1 - GATE_FEED, plate_tap + 2000, gp.y1)
     wire(cell, "met2", rest_p.pin("b").x0, rest_p.pin("b").y0, rest_p.pin("b").x0 + PAD, gp_line.y1,
          [rest_p.pin("b")])
-    wire(cell, "met3", plate_tap, cap_p.extent[3] - 200, plate_tap + PAD, gp_line.y1, [gp_line])
+    wire(cell, "met3", plate_tap, cap_p.extent[3] - 200, plate_tap + 2000, gp_line.y1, [gp_line])
     on_lane["vss"].append(wire(cell, "met2", lanes["vss"].x0, rest_p.pin("a").y0 - 25, rest_p.pin("a").x1,
                                rest_p.pin("a").y0 + 375, [rest_p.pin("a")]))
     stack(cell, (lanes["vdd"].x0, 75000, lanes["vdd"].x1, 75000 + PAD), "met3", "met4")
     draw(cell, "met4", lanes["vdd"].x0, 75000, cap_p.pin("top").x0 + 2000, 75000 + PAD)
 
-    # lanes
+    # lanes, the input's a stack that carries the clamp current
     for net, joined in on_lane.items():
-        lane = jumper(cell, lanes[net].x0, joined, lanes[net].x1 - lanes[net].x0)
+        if net == "in":
+            lane = Box("met3", lanes[net].x0, min(pin.y0 for pin in joined), lanes[net].x1,
+                       max(pin.y1 for pin in joined))
+            stack(cell, (lane.x0, lane.y0, lane.x1, lane.y1), "met2", "met4")
+        else:
+            lane = jumper(cell, lanes[net].x0, joined, lanes[net].x1 - lanes[net].x0)
         if net not in ("nsrc", "psrc"):
             port_label(cell, net, lane)
     port_label(cell, "lna_out", pins["out_trunk"])

@@ -5,6 +5,7 @@ from pathlib import Path
 from .spice import SpiceError, elements, parameters, two_terminal
 
 ROOT = Path(__file__).resolve().parents[1]
+TRANSDUCER = ROOT / "benches" / "transducer.inc"
 ENVIRONMENT = ROOT / "benches" / "environment.inc"
 AC_BODY = ROOT / "benches" / "ac_body.inc"
 
@@ -47,5 +48,10 @@ def read(environment_text, body_text):
     return values
 
 
-def read_files(environment=ENVIRONMENT, body=AC_BODY):
-    return read(Path(environment).read_text(), Path(body).read_text())
+def bench_text():
+    """The surroundings as a bench includes them, the transducer side first."""
+    return TRANSDUCER.read_text() + ENVIRONMENT.read_text()
+
+
+def read_files(body=AC_BODY):
+    return read(bench_text(), Path(body).read_text())

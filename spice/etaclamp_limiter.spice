@@ -7,16 +7,18 @@
 * follower clamps
 * Drains on the rails through poly and sources on the input, so each clamp turns on by itself
 * once the input passes a rail, with no loop delay and no pumped gate charge.
-xmcn dn gn in vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=46 as=43.5 pd=36 ps=34
-* holds the input above -0.38 V (sf, 85 C), under 21 pA at rest
+xmcn dn gn in vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=45 as=43.5 pd=28 ps=17.4
+* 5 um fingers, so each finger's gate poly is short and the gate holds still while the
+* input's first edge passes
 xmcp dp gp in vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 ad=148 as=145 pd=60 ps=58
-* holds the input under vdd + 0.42 V (ss, 85 C), under 2.3 nA at rest
+* wide, so the 43 mA peak needs little overdrive beyond the rest's own threshold
 
 * drain resistors
 * The pulser sets the clamp current through the coupling capacitor, so the drain poly takes
 * what the clamp would see beyond 1.95 V and leaves it saturated, 0.74 V clear at ss, 85 C.
 * Each side is six 5.73 x 0.52 um segments in parallel, 14.7 to 19.5 ohm, which carry the
-* 43 mA peak for about 10 ns a pulse at 1.25 mA per um of width.
+* 43 mA peak for about 10 ns a pulse at 1.25 mA per um of width. That is beyond the 0.5 mA
+* per um up to which the kit states the resistor model valid, an item left open.
 xrdn1 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
 xrdn2 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
 xrdn3 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=0.52
@@ -41,8 +43,9 @@ xccn gn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF, holds gn within 50 mV while xmcn's gate charge moves in the pulse
 xrp gp vss vss sky130_fd_pr__res_high_po_0p35 l=160
 * as xrn
-xmrp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* 1/670 of xmcp
+xmrp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* 1/1330 of xmcp, which rests gp about 40 mV further from vdd than 1/670 and wins back
+* what the drawn input metal and finger contacts cost the p side
 xccp vdd gp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 5 pF, as xccn
 

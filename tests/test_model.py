@@ -67,7 +67,7 @@ def test_surroundings_read_from_the_benches():
 
 
 def test_surroundings_missing_or_moved_elements_fail():
-    text = (ROOT / "benches" / "environment.inc").read_text()
+    text = surroundings.bench_text()
     body = ".param pol=0 tpulse=100n rload=50\n"
     with pytest.raises(spice.SpiceError, match="rtx"):
         surroundings.read(text.replace("rtx xd 0 30k", ""), body)

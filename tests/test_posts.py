@@ -48,8 +48,10 @@ def hann_burst(time, start, peak=1e-3):
 
 
 def post(script, folder, vdd):
+    # script may carry its arguments, as the post line of a bench does
+    name, *arguments = script.split()
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), OPENBLAS_NUM_THREADS="1")
-    return subprocess.Popen([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
+    return subprocess.Popen([sys.executable, f"benches/{name}", *arguments], cwd=ROOT, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
@@ -174,10 +176,13 @@ def write_release(folder, order=1, shift=0.0):
         })
 
 
-# post_pulse_off
+# post_excursion, on pulse_off and core_clamp
 
 OFF_LOWS = [-0.74, -0.87]
 OFF_HIGHS = [3.62, 3.41]
+CORE_VDD = 1.62
+CORE_LOWS = [-0.41, -0.46]
+CORE_HIGHS = [2.04, 2.11]
 
 
 def write_pulse_off(folder, order=1):
@@ -188,6 +193,16 @@ def write_pulse_off(folder, order=1):
         vin = levels(time, PULSE_VDD / 2, [(400e-9, 420e-9, -2.0), (450e-9, 470e-9, 5.0),
                                            (1005e-9, 1010e-9, low), (1015e-9, 1020e-9, high)])
         write_table(folder / f"pulse_off{run}.txt", {"time": time, "v(in)": vin})
+
+
+def write_core_clamp(folder, order=1):
+    # The first 20 ns come before the pulse, and their spans must not count
+    (folder / "run.log").write_text("Circuit: * core_clamp\npulse_start_ns = 20\nNo. of Data Rows : 4012\n")
+    for run, (low, high) in enumerate(zip(CORE_LOWS[::order], CORE_HIGHS[::order]), start=1):
+        time = uneven_time(300e-9, 0.05e-9, 0.2e-9, seed=60 + run)
+        vin = levels(time, 0.8, [(5e-9, 6e-9, -1.0), (10e-9, 11e-9, 3.0),
+                                 (20.3e-9, 20.5e-9, high), (32.5e-9, 33e-9, low)])
+        write_table(folder / f"core_clamp{run}.txt", {"time": time, "v(in)": vin})
 
 
 # post_wake
@@ -281,8 +296,10 @@ CASES = {
     "release forward": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, 1)),
     "release reversed": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, -1)),
     "release late": ("post_release.py", PULSE_VDD, lambda folder: write_release(folder, 1, shift=60e-9)),
-    "pulse_off forward": ("post_pulse_off.py", PULSE_VDD, lambda folder: write_pulse_off(folder, 1)),
-    "pulse_off reversed": ("post_pulse_off.py", PULSE_VDD, lambda folder: write_pulse_off(folder, -1)),
+    "pulse_off forward": ("post_excursion.py pulse_off off_", PULSE_VDD, lambda folder: write_pulse_off(folder, 1)),
+    "pulse_off reversed": ("post_excursion.py pulse_off off_", PULSE_VDD, lambda folder: write_pulse_off(folder, -1)),
+    "core_clamp forward": ("post_excursion.py core_clamp", CORE_VDD, lambda folder: write_core_clamp(folder, 1)),
+    "core_clamp reversed": ("post_excursion.py core_clamp", CORE_VDD, lambda folder: write_core_clamp(folder, -1)),
     "wake 150 ns": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 150e-9)),
     "wake 620 ns": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 620e-9)),
     "wake late enable": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 150e-9, enable=350e-9, tone_mv=0.5)),
@@ -307,6 +324,9 @@ BROKEN = {
     "pulse_off2.txt missing": "pulse_off forward",
     "pulse_off1.txt text in a cell": "pulse_off forward",
     "run.log garbled, pulse_off": "pulse_off forward",
+    "core_clamp2.txt missing": "core_clamp forward",
+    "core_clamp1.txt text in a cell": "core_clamp forward",
+    "run.log garbled, core_clamp": "core_clamp forward",
     "wake2.txt missing": "wake 150 ns",
     "wake1.txt text in a cell": "wake 150 ns",
     "run.log missing, wake": "wake 150 ns",
@@ -377,6 +397,14 @@ def test_release_worst_of_runs_in_both_orders(runs, case):
     assert result["clamp_n_vds_max_v"] == pytest.approx(1.86, abs=2e-4)
     assert result["clamp_p_vds_max_v"] == pytest.approx(1.93, abs=2e-4)
 
+    # Each clamp carries 40 mA for its first 120 ns (180 ns in the late case), so the larger run
+    # holds about 4.84 nC and 1.92e-10 A^2 s, and the drain poly 40 mA over its 34.38 um
+    held = 180e-9 if case == "release late" else 120e-9
+    for side in ("n", "p"):
+        expected = em.rate_limit_hz(layout.clamp_paths()[side], 40e-3 * held + 0.04e-9, 1.6e-3 * held)[0]
+        assert result[f"pulse_rate_{side}_khz"] == pytest.approx(expected * 1e-3, rel=0.01)
+    assert result["drain_poly_peak_ma_per_um"] == pytest.approx(40 / 34.38, abs=2e-3)
+
 
 def test_pulse_equal_echoes(runs):
     result = figures(runs["pulse equal echoes"])
@@ -411,8 +439,24 @@ def test_wake_settle_and_power(runs, case, settle, end_error_db):
 @pytest.mark.parametrize("case", ["pulse_off forward", "pulse_off reversed"])
 def test_pulse_off_worst_of_both_polarities(runs, case):
     result = figures(runs[case])
+    assert set(result) == {"off_vin_min_v", "off_vin_over_v"}
     assert result["off_vin_min_v"] == pytest.approx(-0.87, abs=2e-4)
     assert result["off_vin_over_v"] == pytest.approx(3.62 - PULSE_VDD, abs=2e-4)
+
+
+@pytest.mark.parametrize("case", ["core_clamp forward", "core_clamp reversed"])
+def test_core_clamp_worst_of_both_polarities(runs, case):
+    result = figures(runs[case])
+    assert set(result) == {"vin_min_v", "vin_over_v"}
+    assert result["vin_min_v"] == pytest.approx(-0.46, abs=2e-4)
+    assert result["vin_over_v"] == pytest.approx(2.11 - CORE_VDD, abs=2e-4)
+
+
+def test_excursion_needs_its_stem(tmp_path):
+    write_core_clamp(tmp_path)
+    process = post("post_excursion.py", tmp_path, CORE_VDD)
+    _, stderr = process.communicate()
+    assert process.returncode != 0 and "usage" in stderr
 
 
 @pytest.mark.parametrize("case, gain_db", [("frame double", 6.02), ("frame half", -6.02), ("frame late", 6.02)])
@@ -434,7 +478,9 @@ def test_bad_table_fails(runs, case):
 
 # loop: the probe copy of the extracted core
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[0:0] = [str(ROOT / "benches"), str(ROOT / "layout")]
+import electromigration as em  # noqa: E402
+import etaclamp_core as layout  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -630,7 +676,7 @@ def test_wire_loads_rejects(text, message):
 
 
 def test_coupling_parameters():
-    line = loop.coupling_parameters((ROOT / "benches" / "environment.inc").read_text())
+    line = loop.coupling_parameters((ROOT / "benches" / "transducer.inc").read_text())
     assert re.search(r"\bkappa=", line) and re.search(r"\bchv=", line)
     with pytest.raises(SystemExit, match="found 0"):
         loop.coupling_parameters(".param chv=3.45p\nchvpar in 0 0.5175p\n")
