@@ -436,20 +436,17 @@ def test_wake_settle_and_power(runs, case, settle, end_error_db):
     assert result["ready_ns"] == pytest.approx(READY_DELAY * 1e9, abs=0.5)
 
 
-@pytest.mark.parametrize("case", ["pulse_off forward", "pulse_off reversed"])
-def test_pulse_off_worst_of_both_polarities(runs, case):
+@pytest.mark.parametrize("case, prefix, lowest, highest", [
+    ("pulse_off forward", "off_", -0.87, 3.62 - PULSE_VDD),
+    ("pulse_off reversed", "off_", -0.87, 3.62 - PULSE_VDD),
+    ("core_clamp forward", "", -0.46, 2.11 - CORE_VDD),
+    ("core_clamp reversed", "", -0.46, 2.11 - CORE_VDD),
+])
+def test_excursion_worst_of_both_polarities(runs, case, prefix, lowest, highest):
     result = figures(runs[case])
-    assert set(result) == {"off_vin_min_v", "off_vin_over_v"}
-    assert result["off_vin_min_v"] == pytest.approx(-0.87, abs=2e-4)
-    assert result["off_vin_over_v"] == pytest.approx(3.62 - PULSE_VDD, abs=2e-4)
-
-
-@pytest.mark.parametrize("case", ["core_clamp forward", "core_clamp reversed"])
-def test_core_clamp_worst_of_both_polarities(runs, case):
-    result = figures(runs[case])
-    assert set(result) == {"vin_min_v", "vin_over_v"}
-    assert result["vin_min_v"] == pytest.approx(-0.46, abs=2e-4)
-    assert result["vin_over_v"] == pytest.approx(2.11 - CORE_VDD, abs=2e-4)
+    assert set(result) == {f"{prefix}vin_min_v", f"{prefix}vin_over_v"}
+    assert result[f"{prefix}vin_min_v"] == pytest.approx(lowest, abs=2e-4)
+    assert result[f"{prefix}vin_over_v"] == pytest.approx(highest, abs=2e-4)
 
 
 def test_excursion_needs_its_stem(tmp_path):
