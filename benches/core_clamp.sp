@@ -15,7 +15,7 @@ rdis disable en_n 1k
 
 xcore in lna_out en en_n vdd 0 etaclamp_core
 
-* the follower's input capacitance at 40 MHz
+* the follower's input, 0.8 pF of MIM as core_gain loads it
 xload lna_out 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .csparam pulse_start_ns={tpulse*1e9}

@@ -1,4 +1,5 @@
-"""Clamp currents 600 ns after the pulse, clamp firings once it is over, and clamp drain-source voltages."""
+"""Clamp currents 600 ns after the pulse, clamp firings once it is over, clamp drain-source voltages,
+and the pulse rate that the drawn clamp paths carry."""
 
 import os
 import sys

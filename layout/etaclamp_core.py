@@ -667,15 +667,15 @@ def clamp_paths():
     """
     strip = (CONTACT + 90) / 1000
     stack_widths = {"met2": CLAMP_BUS / 1000, "met3": (CLAMP_BUS - 100) / 1000, "met4": (CLAMP_BUS - 100) / 1000}
-    strip_vias = (CLAMP_BUS - 2 * 85 + VIA1_SPACE) // (VIA1 + VIA1_SPACE)
+    strip_vias = cut_count(CLAMP_BUS, VIA1, VIA1_SPACE, 85)
     lane_vias = (cut_count(RAIL, VIA2, VIA2_SPACE, VIAS["met3"][3])
                  * cut_count(RAIL_STUB, VIA2, VIA2_SPACE, VIAS["met3"][3]))
     paths = {}
     for kind, rail in (("n", "vdd"), ("p", "vss")):
         fingers, width, _ = CLAMPS[kind]
         to_poly, from_poly = clamp(gdstk.Cell("count"), kind, 0, 0)["poly_vias"]
-        licons = (nm(width) - 2 * DIFF_AROUND_CONTACT + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE)
-        strip_mcons = (licons * CONTACT + (licons - 1) * CONTACT_SPACE + 160 + MCON_SPACE) // (CONTACT + MCON_SPACE)
+        licons = cut_count(nm(width), CONTACT, CONTACT_SPACE, DIFF_AROUND_CONTACT)
+        strip_mcons = cut_count(licons * CONTACT + (licons - 1) * CONTACT_SPACE + 160, CONTACT, MCON_SPACE, 0)
         paths[kind] = [
             {"name": "input lane", "metals": {"met2": IN_LANE / 1000, "met3": IN_LANE / 1000, "met4": IN_LANE / 1000}},
             {"name": "input bus", "metals": stack_widths},
@@ -783,7 +783,7 @@ def core(name):
     stack(cell, (lanes["vdd"].x0, 75000, lanes["vdd"].x1, 75000 + PAD), "met3", "met4")
     draw(cell, "met4", lanes["vdd"].x0, 75000, cap_p.pin("top").x0 + 2000, 75000 + PAD)
 
-    # lanes, the input's a stack that carries the clamp current
+    # lanes, the input's a stack of metal 2 to 4 for the clamp current
     for net, joined in on_lane.items():
         if net == "in":
             lane = Box("met3", lanes[net].x0, min(pin.y0 for pin in joined), lanes[net].x1,
