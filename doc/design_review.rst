@@ -290,10 +290,8 @@ at rest and the source body bias showed no fault.
        with wire resistance (a scratch configuration with ``parasitics = "rc"``, ss,
        1.62 V, 85 C) puts the port at -0.57 V and vdd + 0.68 V.
      - high
-     - Not fixed. The input lane and buses must be widened until the port sits within a
-       few tens of millivolts of the clamp source at 43 mA, and checked with the core
-       extracted with wire resistance.
-     - ``review_input_metal`` in ``signoff/pending``.
+     - Fixed with T1 below.
+     - Rows ``core_clamp_low`` and ``core_clamp_high`` in ``signoff/etaclamp_core.toml``.
    * - R6
      - The drain poly's wiring is 1 um metal 2 (about 7.5 ohm on the n side and 5 ohm on the
        p side), which adds to the poly and raises the clamp levels by 15 to 18 mV at ss,
@@ -302,5 +300,55 @@ at rest and the source body bias showed no fault.
        rate, so the electromigration check cannot be decided, and the PDK gives no
        current rule for ``res_high_po``.
      - medium
-     - Not fixed, with R5.
-     - ``review_input_metal`` in ``signoff/pending``.
+     - Fixed with T1 below. The drain wiring is now 3 um of metal 2 to 4 along the bus and
+       3 um of metal 2 to the rail lane, and the datasheet states the pulse rate that it
+       carries.
+     - ``release`` prints ``pulse_rate_n_khz`` and ``pulse_rate_p_khz``; rows
+       ``core_clamp_low`` and ``core_clamp_high``.
+
+Review of the drawn core and the limiter technique
+--------------------------------------------------
+
+The drawn core was then read as built, with the core extracted with wire resistance and
+the limiter's technique worked by hand against the landed runs. Two faults are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The clamp current crosses the drawn input metal. Each clamp's 43 mA reached it
+       through 4.6 ohm (n) and 5.6 ohm (p) of input metal and left through 7.8 ohm of
+       supply wiring on the n side, so with the core extracted with wire resistance the
+       ``in`` port reached -0.570 V and vdd + 0.683 V at ss, 1.62 V, 85 C (``core_clamp``),
+       against -0.357 V and vdd + 0.417 V with capacitance only.
+     - high
+     - An 8 um input lane of metal 2 to 4, 3 um clamp buses under metal 3 and 4, 3 um rail
+       stubs, 3.5 um gate feeds from the rests, 5 um fingers on the n clamp and a p replica
+       half as wide (``design_notes.md``, "Clamp current on the drawn metal"). The port
+       now reaches -0.439 V (sf) and vdd + 0.450 V (ss, 85 C). The metal carries the pulse
+       at up to 25.6 MHz of pulse rate. The drain poly carries 1.25 mA/um at the peak, over
+       the 0.5 mA/um to which the kit states its resistor model valid, and the kit rates
+       no average or rms current for it. That part is open.
+     - Rows ``core_clamp_low`` and ``core_clamp_high`` at five corners of
+       ``signoff/etaclamp_core.toml`` (``parasitics = "rc"``); ``release`` prints
+       ``pulse_rate_n_khz``, ``pulse_rate_p_khz`` and ``drain_poly_peak_ma_per_um``;
+       ``review_drain_poly_current`` in ``signoff/pending``.
+   * - T3
+     - Large clamps switched only by feedback inverters that sense the LNA output cannot
+       hold this pulse in SKY130. The unclamped input passes a limit 285 to 330 ps after
+       the pulse starts, and full clamp drive through the LNA, an inverter and a 0.5 pF
+       clamp gate comes 200 to 315 ps after it, up to 25 ps too late at ss, sf and fs. A
+       hold at 43 mA has about 500 times too much loop gain, and the release of a
+       common-source clamp fires the opposite one.
+     - medium
+     - None that keeps the clamp rows. The follower clamps armed from replica rests stay.
+       Their cost against a common-source pair is about 0.3 pF more on the input and the
+       rests' current while disabled.
+     - ``limiter_technique`` in ``signoff/pending``, with the analysis in
+       ``design_notes.md``, "Why the specified limiter is out of reach".

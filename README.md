@@ -35,61 +35,69 @@ devices and cells. Only `op` and `release`, which read device terminals, build t
 from its blocks' schematics. The figures are from `signoff run signoff/etaclamp.toml` in
 CI on 2026-12-21 at the corners tt (1.80 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf
 and fs (1.62 V, 85 C), and the worst corner is named. Mismatch rows are 100 fixed-seed
-samples at each of ss, sf and fs, 1.62 V, 0 C. `doc/datasheet.md` has every row at every
-corner.
+samples at each of ss, sf and fs, 1.62 V, 0 C. That run extracts the core with capacitance
+only. The last two rows are from `signoff run signoff/etaclamp_core.toml` in the same CI,
+which extracts the core with wire resistance and pulses the core alone, at tt, ss, ff, and
+ss and sf at 1.62 V, 85 C. `doc/datasheet.md` has every row at every corner.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Gain, EMF to load, 40 MHz | at least 0 dB | 3.92 dB | fs | extracted | met |
-| Flatness, 20 to 80 MHz | at most 3 dB | 0.55 dB | fs | extracted | met |
-| Gain, 300 mismatch samples | at least 0 dB | 4.82 dB | sf | extracted | met |
-| Flatness, 300 mismatch samples | at most 3 dB | 0.46 dB | fs | extracted | met |
-| Lowest input during the pulse | at least -0.5 V | -0.374 V | sf | extracted | met |
-| Input above supply during the pulse | at most 0.5 V | 0.403 V | sf | extracted | met |
-| Echo 600 ns after the pulse | within 1 dB | 0.25 dB | fs | extracted | met |
-| SNR, 1 mV echo, 10 to 120 MHz | at least 18 dB | 24.6 dB | sf | extracted | met |
+| Gain, EMF to load, 40 MHz | at least 0 dB | 3.77 dB | fs | extracted | met |
+| Flatness, 20 to 80 MHz | at most 3 dB | 0.53 dB | fs | extracted | met |
+| Gain, 300 mismatch samples | at least 0 dB | 4.70 dB | sf | extracted | met |
+| Flatness, 300 mismatch samples | at most 3 dB | 0.44 dB | fs | extracted | met |
+| Lowest input during the pulse | at least -0.5 V | -0.391 V | sf | extracted | met |
+| Input above supply during the pulse | at most 0.5 V | 0.358 V | fs | extracted | met |
+| Echo 600 ns after the pulse | within 1 dB | 0.26 dB | fs | extracted | met |
+| SNR, 1 mV echo, 10 to 120 MHz | at least 18 dB | 24.4 dB | sf | extracted | met |
 | Wake, gain within 1 dB | at most 1000 ns | 250 ns | sf | extracted | met |
-| Supply power | at most 14 mW at tt | 9.05 mW | tt | extracted | met |
-| Whole frame, echo gain | at least 0 dB | 3.63 dB (4.86 dB at tt) | fs | extracted | met |
-| LNA loop phase margin | at least 45 deg | 110 deg | fs | extracted | met |
+| Supply power | at most 14 mW at tt | 9.04 mW | tt | extracted | met |
+| Whole frame, echo gain | at least 0 dB | 3.47 dB (4.73 dB at tt) | fs | extracted | met |
+| LNA loop phase margin | at least 45 deg | 109 deg | fs | extracted | met |
 | Limiter loop phase margin | at least 45 deg | 60 deg | ss | extracted | met |
 | Bias start-up ratio at 1 us | at least 0.95 | 1.000 | all | schematic | met |
-| Model gain against the chain at 40 MHz | at most 0.5 dB | 0.021 dB | ss | model | met |
+| Model gain against the chain at 40 MHz | at most 0.5 dB | 0.022 dB | ss | model | met |
 | Control logic testbench failures | 0 | 0 | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | logic | met |
 | Routing violations | 0 | 0 | | logic | met |
 | Slack, slow and fast corners, 5% derate | at least 0 ns | 0.33 ns, 0.51 ns | | logic | met |
-| Power-down current at 85 C (stretch) | at most 1 uA | 17.7 uA | ff | extracted | missed |
+| Power-down current at 85 C (stretch) | at most 1 uA | 17.3 uA | ff | extracted | missed |
 | Output impedance (stretch) | 45 to 55 ohm | 40.7 to 57.5 ohm | ff, sf | extracted | missed |
+| Lowest voltage on the core's `in` port during the pulse | at least -0.5 V | -0.439 V | sf | extracted with wire resistance | met |
+| Highest voltage on the core's `in` port above the supply | at most 0.5 V | 0.450 V | ss, 85 C | extracted with wire resistance | met |
 
 The project's own rows hold the limiter over the specification's ranges: the echo error is
-0.29 dB at worst over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the clamps carry no more
-than 0.0023 uA 600 ns after the pulse and see at most 1.91 V from drain to source, a pulse
-with enable low stays within -0.39 V and vdd + 0.41 V, the parked levels stay within
+0.30 dB at worst over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the clamps carry no more
+than 0.0074 uA 600 ns after the pulse and see at most 1.93 V from drain to source, a pulse
+with enable low stays within -0.41 V and vdd + 0.37 V, the parked levels stay within
 0.12 V of the enabled ones, and 30 mismatch samples at ss, 85 C keep the input within vdd +
-0.44 V. `doc/crossings.md` has every block's shortest bench at the eleven crossings of
+0.39 V. `doc/crossings.md` has every block's shortest bench at the eleven crossings of
 supply, temperature, process and passives (`make crossings`, extracted core). Every row
-holds there except `power`, which the specification sets at tt only and which reads 14.4
+holds there except `power`, which the specification sets at tt only and which reads 14.3
 to 15.6 mW at 1.98 V on ff and fs. The drawn core passes DRC, LVS and extraction in
 `signoff run signoff/etaclamp_core.toml`, and all four planted faults (two in circuits, one
 in the layout, one in the logic) are caught.
 
-Every row is met at every corner on the sign-off extraction, and both sign-off runs end in
-SIGNOFF PASS. The power-down
-current misses its stretch row, mostly through the limiter's replica rests, which keep the
-clamps armed while the macro is disabled and were tripled to keep the clamps' drain-source
-voltage in range (`doc/design_notes.md`). One part of the specification stays open in
-`signoff/pending`, which CI prints: the limiter's large clamps are followers that clamp by
-themselves, not clamps switched by feedback inverters on the LNA output as the
-specification's technique says. Three attempts at that are recorded in
-`doc/design_notes.md`, "The second limiter".
+Both sign-off runs end in SIGNOFF PASS. The power-down current and the output impedance
+miss their stretch rows. Two items stay open in `signoff/pending`, which CI prints:
 
-A review of the drawn clamps found that the 43 mA clamp current reaches them through the
-resistance of the drawn input metal, which the sign-off extraction (capacitance only) does
-not see. With the core extracted with wire resistance, one `pulse` run at ss, 1.62 V, 85 C
-puts the `in` port at -0.57 V and vdd + 0.68 V, over the 0.5 V limits. This fault is open in `signoff/pending` as
-`review_input_metal` (`doc/design_review.rst`, R5 and R6), so the clamp rows are met only
-on an extraction without wire resistance.
+- `limiter_technique`. The limiter is a pair of source-follower clamps whose gates rest on
+  decoupled replica diodes, so each clamp turns on by itself once the input passes a rail,
+  enabled or not, and two small restore followers on the LNA output take what is left after
+  the pulse. The specification asks for large clamps switched by feedback inverters that
+  sense the LNA output. In SKY130 that loop drives the clamps too late at the slow corners,
+  holds 43 mA only bang-bang and fires the opposite clamp as it lets go. Three recorded
+  attempts at it rang or latched, and the best held the input to -1.6 V and vdd + 1.0 V
+  (`doc/design_notes.md`, "Why the specified limiter is out of reach"). The follower clamps
+  cost input capacitance (0.44 to 0.50 pF for the limiter, against about 0.17 pF for a
+  common-source pair) and the rests' current, most of the 9.1 to 17.3 uA drawn while
+  disabled at 85 C.
+- `review_drain_poly_current`. The drawn metal carries the clamp current at pulse rates up
+  to 25.6 MHz, where the 3 um metal 2 stubs to the supply lanes reach their average rating
+  (`release`, worst corner). Each clamp's drain poly, though, carries 1.25 mA per um at the
+  43 mA peak, over the 0.5 mA per um up to which the kit states its resistor model valid,
+  and the kit rates no average or rms current for the poly (`doc/datasheet.md`, "Pulse
+  rate").
 
 ## Sign-off
 
@@ -97,9 +105,11 @@ The project needs the sign-off command `signoff` on the PATH, with ngspice, Yosy
 Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under
 `$PDK_ROOT`. `signoff run signoff/etaclamp.toml` runs every bench at every corner and holds
 each figure to the locked rows in `signoff/etaclamp.limits.toml`, and `signoff run
-signoff/etaclamp_core.toml` checks the drawn core's DRC, LVS and extraction. The last line
-of each run is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` the verdict is SIGNOFF OPEN.
+signoff/etaclamp_core.toml` checks the drawn core's DRC, LVS and extraction with wire
+resistance, and holds its pulse rows on that extraction. The last line of each run is the
+verdict, and only SIGNOFF PASS is signed off. While a row of a check stands in
+`signoff/pending` and fails, the verdict is SIGNOFF OPEN. The project's own open items,
+under keys with no colon, are printed by CI with the pending list and judge no check.
 
 ## Use
 

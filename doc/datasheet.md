@@ -39,7 +39,7 @@ benches.
 The macro may be powered with `en` low or high. With `en` low the bias is off, the follower
 is off, the LNA's inverter is parked at its own trip point by a weak keeper, and the limiter
 stays armed, so a pulse that arrives while the macro is disabled is still clamped. The
-macro then draws 9 to 18 uA at 85 C (`powerdown`, extracted core), most of it through the
+macro then draws 9.1 to 17.3 uA at 85 C (`powerdown`, extracted core), most of it through the
 limiter's two replica rests. The sequence from enable to a settled gain is:
 
 | Step | What happens | Time after `en` rises |
@@ -47,7 +47,7 @@ limiter's two replica rests. The sequence from enable to a settled gain is:
 | `en` rises | `en_i` and `en_n` switch the bias, LNA and follower on | under 3 ns (logic timing budget) |
 | Bias starts | the start-up branch kicks the reference, which turns itself off | |
 | `ready` rises | `ready_b` rises once the reference passes half its current, and `ready = en & ready_b` | 43 ns (ff) to 87 ns (ss) |
-| Gain settled | the 40 MHz gain is within 1 dB of its final value | 131 ns (ff) to 250 ns (sf) |
+| Gain settled | the 40 MHz gain is within 1 dB of its final value | 125 ns (ff) to 250 ns (sf) |
 | `en` falls | `ready` falls with `en`, every block parks | |
 
 The times are from the `wake` bench (extracted core), which enables the macro at 200 ns with
@@ -61,10 +61,69 @@ earlier is still clamped, but the echo gain is then that of a waking amplifier.
 | Block | Contents |
 |---|---|
 | `etaclamp_lna` | low-Vt inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between standard-Vt header and footer switches, with parking switches on the inverter sources while disabled, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
-| `etaclamp_limiter` | source-follower clamps (NMOS 300/0.15 um from `vdd`, PMOS 1000/0.15 um to `vss`) whose drains reach the rails through 15 to 20 ohm of poly, their gates resting on replica diodes decoupled by 5 pF, and two low-Vt restore followers gated by the LNA output with 2.1 kohm of poly in series |
+| `etaclamp_limiter` | source-follower clamps (NMOS 300/0.15 um in 5 um fingers from `vdd`, PMOS 1000/0.15 um to `vss`) whose drains reach the rails through 15 to 20 ohm of poly, their gates resting on replica diodes decoupled by 5 pF, and two low-Vt restore followers gated by the LNA output with 2.1 kohm of poly in series |
 | `etaclamp_follower` | low-Vt NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series |
 | `etaclamp_bias` | beta-multiplier reference of 10 uA with start-up, power-down switches and a `ready_b` detector |
 | `etaclamp_ctrl` | `en_i = en`, `en_n = !en`, `ready = en & ready_b`, in `sky130_fd_sc_hd` cells (`buf_8`, `inv_16`, `and2_0`) |
+
+## Limiter
+
+The limiter is a pair of source-follower clamps on the input, an NMOS from `vdd` and a PMOS
+to `vss`. Each clamp's gate rests on a diode-connected replica of it, fed from a poly
+resistor and decoupled by 5 pF, so the clamp turns on by itself as soon as the input passes
+its rail, with the macro enabled or not and with no loop delay. Two small restore
+followers, gated by the LNA output, take the current that is left on the input after the
+pulse. The specification's technique is a different circuit, two large clamps switched by
+feedback inverters that sense the LNA output. In SKY130 that loop drives the clamps too
+late at the slow corners, can hold 43 mA only bang-bang, and fires the opposite clamp as it
+lets go, so it cannot keep the input within 0.5 V of the rails (`doc/design_notes.md`, "Why
+the specified limiter is out of reach"). It stays open in `signoff/pending`. The follower
+clamps cost input capacitance, 0.44 to 0.50 pF for the whole limiter (`limiter_cin`) against
+about 0.17 pF for a common-source pair at full drive, and their rests draw most of the
+9.1 to 17.3 uA that the macro takes while disabled at 85 C (`powerdown`).
+
+Each clamp carries up to 43 mA in its half of the pulse, through the core's own metal. The
+core's own configuration, `signoff/etaclamp_core.toml`, extracts the drawn core with wire
+resistance and drives its `in` port from the pulser, transducer and coupling capacitor
+(`core_clamp`, both polarities, LNA output loaded with 0.8 pF of MIM), and holds the charge
+gain of the core alone on the same extraction (`core_gain`, from a 1 pF source with 0.8 pF
+on the LNA output). These rows are the project's own, at its five corners (`signoff run
+signoff/etaclamp_core.toml` in CI):
+
+| Row | Limit | tt | ss | ff | ss, 85 C | sf | Source |
+|---|---|---|---|---|---|---|---|
+| core_clamp_low | at least -0.5 V | -0.3483 | -0.3807 | -0.3107 | -0.4164 | -0.4386 | extracted with wire resistance |
+| core_clamp_high | at most 0.5 V | 0.3799 | 0.4385 | 0.3191 | 0.45 | 0.4197 | extracted with wire resistance |
+| core_gain | at least 11 dB | 12.64 | 12.96 | 11.51 | 12.39 | 12.28 | extracted with wire resistance |
+
+The corners are those of the table below, with ss also at 1.62 V and 85 C, where the clamp
+levels are highest. The port's excursion is the clamp level plus the drop in the drawn
+metal and the fingers' own contacts, which at 43 mA is about 40 mV on each side
+(`doc/design_notes.md`, "Clamp current on the drawn metal").
+
+### Pulse rate
+
+Over a pulse period T, a path that carries a charge Q and an integral of the squared current
+S in each pulse carries an average current of Q/T and an rms current of sqrt(S/T). The
+`release` bench integrates each clamp's current over the pulse (schematic core), and
+`benches/electromigration.py` holds every piece of the drawn path to the kit's ratings:
+the input lane, the clamp buses, the finger strips with their contacts and vias, the vias
+to and from the drain poly, the rail stub and the supply lane, with the widths and cut
+counts that `layout/etaclamp_core.py` draws. The ratings are those that the technology
+LEF of the kit's `sky130_fd_sc_hd` library gives in its LAYER entries for metal 1 to 4 and
+their cuts, at a junction temperature of 90 C: 2.8 mA/um average and 6.1 mA/um rms for
+metal 1 and 2, 6.8 and 14.9 mA/um for metal 3 and 4, and 0.29 to 0.48 mA average for each
+cut. Each clamp moves 0.33 nC a pulse (from the `release` tables of the same run), and the
+narrowest piece, the 3 um metal 2 stub from each drain resistor to its supply lane, reaches
+its average rating at 25.6 MHz (`pulse_rate_n_khz` and `pulse_rate_p_khz`, worst corner).
+That is far above any pulse rate that leaves a 600 ns echo window after each pulse.
+
+The drain poly is not covered by this. It carries 1.25 mA per um of width at the peak
+(`drain_poly_peak_ma_per_um`), over the 0.5 mA per um up to which the kit states its
+`res_high_po` model valid (SkyWater SKY130 PDK documentation, Device Details, "P+ poly
+precision resistors", operating ranges where the SPICE models are valid), and the kit gives
+the poly no average or rms rating. This stays open in
+`signoff/pending` as `review_drain_poly_current`.
 
 ## Performance
 
@@ -79,46 +138,46 @@ apart from the project's own rows on the limiter (from `recovery_range` on).
 <!-- rows: written by doc/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | sf | fs | Worst elsewhere | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 0 dB | 5.001 | 5.114 | 4.002 | 4.053 | 3.923 |  | extracted |
-| flatness | at most 3 dB | 0.284 | 0.4232 | 0.3902 | 0.3697 | 0.5512 |  | extracted |
-| gain_mismatch | at least 0 dB |  |  |  |  |  | 4.82 (sf temp=0 vdd=1.62 sample 57, 300 runs) | extracted |
-| flatness_mismatch | at most 3 dB |  |  |  |  |  | 0.4585 (fs temp=0 vdd=1.62 sample 14, 300 runs) | extracted |
-| clamp_low | at least -0.5 V | -0.2932 | -0.3239 | -0.2571 | -0.3736 | -0.3 |  | extracted |
-| clamp_high | at most 0.5 V | 0.3514 | 0.3872 | 0.312 | 0.4027 | 0.393 |  | extracted |
-| recovery | at most 1 dB | 0.1095 | 0.1886 | 0.0846 | 0.1676 | 0.2514 |  | extracted |
-| snr | at least 18 dB | 26.57 | 26.03 | 25.89 | 24.62 | 24.73 |  | extracted |
-| wake | at most 1000 ns | 137.5 | 218.8 | 131.2 | 250 | 237.5 |  | extracted |
+| gain | at least 0 dB | 4.868 | 4.989 | 3.852 | 3.92 | 3.768 |  | extracted |
+| flatness | at most 3 dB | 0.2762 | 0.4371 | 0.3814 | 0.3812 | 0.5334 |  | extracted |
+| gain_mismatch | at least 0 dB |  |  |  |  |  | 4.696 (sf temp=0 vdd=1.62 sample 78, 300 runs) | extracted |
+| flatness_mismatch | at most 3 dB |  |  |  |  |  | 0.4448 (fs temp=0 vdd=1.62 sample 72, 300 runs) | extracted |
+| clamp_low | at least -0.5 V | -0.3029 | -0.332 | -0.2601 | -0.3914 | -0.316 |  | extracted |
+| clamp_high | at most 0.5 V | 0.3139 | 0.3557 | 0.2627 | 0.355 | 0.3584 |  | extracted |
+| recovery | at most 1 dB | 0.1102 | 0.1897 | 0.0862 | 0.1684 | 0.2589 |  | extracted |
+| snr | at least 18 dB | 26.39 | 25.84 | 25.72 | 24.43 | 24.53 |  | extracted |
+| wake | at most 1000 ns | 137.5 | 218.8 | 125 | 250 | 237.5 |  | extracted |
 | power | at most 14 mW | 9.045 |  |  |  |  |  | extracted |
-| powerdown_current (stretch) | at most 1 uA |  |  |  |  |  | 17.73 (ff temp=85, 5 runs) | extracted |
-| zout_low (stretch) | at least 45 ohm | 46.46 | 53.41 | 40.74 | 55 | 43.22 |  | extracted |
-| zout_high (stretch) | at most 55 ohm | 47.65 | 56.15 | 41.49 | 57.49 | 44.74 |  | extracted |
-| function_tt | at least 0 dB | 4.863 |  |  |  |  |  | extracted |
-| function | at least 0 dB | 4.863 | 4.892 | 3.887 | 3.857 | 3.627 |  | extracted |
-| lna_stability | at least 45 deg | 117.3 | 122.8 | 111.5 | 120.2 | 109.7 |  | extracted |
-| limiter_stability | at least 45 deg | 69.83 | 59.76 | 77.97 | 66.09 | 67.3 |  | extracted |
+| powerdown_current (stretch) | at most 1 uA |  |  |  |  |  | 17.29 (ff temp=85, 5 runs) | extracted |
+| zout_low (stretch) | at least 45 ohm | 46.46 | 53.4 | 40.74 | 55 | 43.22 |  | extracted |
+| zout_high (stretch) | at most 55 ohm | 47.68 | 56.21 | 41.5 | 57.54 | 44.77 |  | extracted |
+| function_tt | at least 0 dB | 4.729 |  |  |  |  |  | extracted |
+| function | at least 0 dB | 4.729 | 4.767 | 3.735 | 3.723 | 3.465 |  | extracted |
+| lna_stability | at least 45 deg | 116.8 | 122.2 | 111.1 | 119.6 | 109.4 |  | extracted |
+| limiter_stability | at least 45 deg | 69.88 | 59.76 | 78.07 | 66.12 | 67.46 |  | extracted |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | 1 |  | schematic |
-| model_gain | at most 0.5 dB | 0.0003 | 0.0208 | 0.0073 | 0.0127 | 0.0141 |  | model against extracted |
+| model_gain | at most 0.5 dB | 0.0004 | 0.0216 | 0.0073 | 0.0134 | 0.0138 |  | model against extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
 | logic_route | at most 0 | 0 |  |  |  |  |  | OpenROAD, routed |
 | logic_slack_slow | at least 0 ns | 0.327 |  |  |  |  |  | OpenROAD, routed |
 | logic_slack_fast | at least 0 ns | 0.514 |  |  |  |  |  | OpenROAD, routed |
-| recovery_range | at most 1 dB |  |  |  |  |  | 0.2938 (sf temp=0 vdd=1.98, 8 runs) | extracted |
-| clamp_low_range | at least -0.5 V |  |  |  |  |  | -0.3736 (sf temp=85 vdd=1.62, 8 runs) | extracted |
-| clamp_high_range | at most 0.5 V |  |  |  |  |  | 0.4027 (sf temp=85 vdd=1.62, 8 runs) | extracted |
-| clamp_n_released | at most 2 uA | 0 | 0 | 0 | 0 | 0 |  | schematic |
-| clamp_p_released | at most 2 uA | 0 | 0 | 0 | 0 | 0.0023 |  | schematic |
-| clamp_n_vds | at most 1.95 V | 1.688 | 1.526 | 1.863 | 1.551 | 1.497 |  | schematic |
-| clamp_p_vds | at most 1.95 V | 1.749 | 1.589 | 1.833 | 1.564 | 1.594 |  | schematic |
-| clamp_n_vds_range | at most 1.95 V |  |  |  |  |  | 1.902 (sf temp=0 vdd=1.98, 8 runs) | schematic |
-| clamp_p_vds_range | at most 1.95 V |  |  |  |  |  | 1.909 (fs temp=0 vdd=1.98, 8 runs) | schematic |
-| clamp_high_mismatch | at most 0.5 V |  |  |  |  |  | 0.4356 (ss temp=85 vdd=1.62 sample 7, 30 runs) | extracted |
-| recovery_mismatch | at most 1 dB |  |  |  |  |  | 0.1378 (ss temp=85 vdd=1.62 sample 24, 30 runs) | extracted |
-| clamp_low_disabled | at least -0.5 V | -0.3133 | -0.3434 | -0.2876 | -0.3879 | -0.3124 |  | extracted |
-| clamp_high_disabled | at most 0.5 V | 0.3619 | 0.4043 | 0.3143 | 0.4057 | 0.3993 |  | extracted |
-| parked_levels | at most 0.2 V | 0.04952 | 0.02285 | 0.04793 | 0.03916 | 0.1237 |  | extracted |
-| frame_clamp_low | at least -0.5 V | -0.3001 | -0.313 | -0.2606 | -0.3646 | -0.2904 |  | extracted |
-| frame_clamp_high | at most 0.5 V | 0.3512 | 0.3873 | 0.3116 | 0.4029 | 0.3933 |  | extracted |
+| recovery_range | at most 1 dB |  |  |  |  |  | 0.2969 (sf temp=0 vdd=1.98, 8 runs) | extracted |
+| clamp_low_range | at least -0.5 V |  |  |  |  |  | -0.3914 (sf temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_high_range | at most 0.5 V |  |  |  |  |  | 0.3584 (fs temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_n_released | at most 2 uA | 0 | 0 | 0 | 0.0001 | 0 |  | schematic |
+| clamp_p_released | at most 2 uA | 0 | 0 | 0.0002 | 0.0001 | 0.0074 |  | schematic |
+| clamp_n_vds | at most 1.95 V | 1.708 | 1.543 | 1.877 | 1.582 | 1.523 |  | schematic |
+| clamp_p_vds | at most 1.95 V | 1.709 | 1.57 | 1.776 | 1.522 | 1.556 |  | schematic |
+| clamp_n_vds_range | at most 1.95 V |  |  |  |  |  | 1.925 (sf temp=85 vdd=1.98, 8 runs) | schematic |
+| clamp_p_vds_range | at most 1.95 V |  |  |  |  |  | 1.876 (fs temp=0 vdd=1.98, 8 runs) | schematic |
+| clamp_high_mismatch | at most 0.5 V |  |  |  |  |  | 0.3931 (ss temp=85 vdd=1.62 sample 22, 30 runs) | extracted |
+| recovery_mismatch | at most 1 dB |  |  |  |  |  | 0.1289 (ss temp=85 vdd=1.62 sample 28, 30 runs) | extracted |
+| clamp_low_disabled | at least -0.5 V | -0.3231 | -0.3472 | -0.2946 | -0.4072 | -0.3295 |  | extracted |
+| clamp_high_disabled | at most 0.5 V | 0.3246 | 0.3728 | 0.2653 | 0.3584 | 0.3649 |  | extracted |
+| parked_levels | at most 0.2 V | 0.0495 | 0.02283 | 0.04768 | 0.03906 | 0.124 |  | extracted |
+| frame_clamp_low | at least -0.5 V | -0.3131 | -0.3204 | -0.2643 | -0.3807 | -0.3054 |  | extracted |
+| frame_clamp_high | at most 0.5 V | 0.3139 | 0.3556 | 0.2627 | 0.3549 | 0.3584 |  | extracted |
 <!-- end of rows -->
 
 A few figures need a word:
@@ -134,15 +193,14 @@ A few figures need a word:
 - `model_gain` is the model's gain at 40 MHz against the transistor chain's at the same
   corner (see Model).
 - The clamp levels (`clamp_low`, `clamp_high` and their project rows) come from an
-  extraction with capacitance only. The drawn input lane and buses add resistance between
-  the `in` port and the clamps. With the core extracted with wire resistance, one `pulse`
-  run at ss, 1.62 V, 85 C puts the port at -0.57 V and vdd + 0.68 V, over the 0.5 V limits
-  (`doc/design_review.rst`, R5). This is open, and the input metal must be widened.
+  extraction with capacitance only, as every row of this run does. The core's own rows
+  under Limiter hold the same levels on an extraction with wire resistance, which adds the
+  drawn metal between the `in` port and the clamps.
 
 The gain depends on the pulser's diode pair, whose capacitance loads the transducer node.
 At tt it falls by 3.3 dB for the first picofarad a diode and by 1.5 dB for the fourth
 (`doc/sweep_diode.txt`, from `make sweep-diode`, extracted core). With 3 pF a diode it is
-0.4 dB at tt and below 0 dB at ff and sf, so a pulser with a larger pair than the 0.87 pF
+0.3 dB at tt and below 0 dB at ff and sf, so a pulser with a larger pair than the 0.87 pF
 one simulated here loses gain and SNR accordingly.
 
 ## Operating point
@@ -158,8 +216,8 @@ its blocks' schematics because the extracted core does not keep device names.
 | LNA output at rest (V) | 0.83 | 0.74 | 0.95 | 0.71 | 0.86 |
 | Follower pair current (mA) | 2.02 | 1.42 | 3.02 | 1.72 | 2.66 |
 | Least follower `Vds - Vdsat` (mV) | 356 | 156 | 145 | 308 | 86 |
-| Clamp current at rest, n / p (pA) | 0.08 / 0.22 | 0.29 / 0.04 | 0.06 / 32 | 20 / 12 | 4.1 / 2260 |
-| Clamp gate movement at 40 MHz, n / p (per volt at the LNA output) | 0.0005 / 0.0004 | 0.0004 / 0.0004 | 0.0007 / 0.0007 | 0.0005 / 0.0004 | 0.0007 / 0.0007 |
+| Clamp current at rest, n / p (pA) | 1.0 / 1.1 | 0.98 / 0.17 | 5.1 / 180 | 140 / 67 | 33 / 7210 |
+| Clamp gate movement at 40 MHz, n / p (per volt at the LNA output) | 0.0005 / 0.0005 | 0.0004 / 0.0004 | 0.0007 / 0.0007 | 0.0005 / 0.0004 | 0.0007 / 0.0007 |
 
 ## Input capacitance and limiter sizing
 
@@ -175,7 +233,7 @@ Everything on the input at 40 MHz:
 
 | Element | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Limiter, all of it (fF), `limiter_cin` | 468 | 502 | 436 | 487 | 482 |
+| Limiter, all of it (fF), `limiter_cin` | 470 | 503 | 438 | 490 | 485 |
 | of which the NMOS clamp's source junction (fF) | 85 | 101 | 70 | 69 | 108 |
 | of which the PMOS clamp's source junction (fF) | 227 | 247 | 206 | 258 | 213 |
 | `gamma = 2 C_LIM / C_HV` | 0.27 | 0.29 | 0.25 | 0.28 | 0.28 |
@@ -183,9 +241,9 @@ Everything on the input at 40 MHz:
 The rest of the limiter's capacitance is the clamps' gate-source overlap and the restore
 followers. Beside the limiter, the input carries the pad side of the coupling capacitor
 (`kappa * C_HV`, 0.52 pF), the LNA's gate with its Miller capacitance, which sets the
-charge gain through `Cf_eff` (237 to 296 fF, see `doc/model_fit.md`), and the wiring of the
-drawn core (about 350 fF from extraction, most of it between the clamps' input and rail
-strips). `limiter_cin` runs the limiter alone on its
+charge gain through `Cf_eff` (241 to 301 fF, see `doc/model_fit.md`), and the wiring of the
+drawn core (about 460 fF from extraction, most of it between the clamps' input and drain
+strips and buses). `limiter_cin` runs the limiter alone on its
 schematic at the input's operating point (`signoff sim` at the five corners), so `C_LIM` is
 0.50 pF at ss and `gamma` 0.29. The first limiter, with its fast-path capacitors, loaded the
 input with 1.6 to 1.8 pF.
@@ -197,8 +255,8 @@ The SNR is the peak of the echo at the load over the rms noise at the load. The 
 load. The noise is the output noise density from `.noise`, integrated from 10 to 120 MHz.
 This is how Table II of "A 100-V Withstanding Analog-Front-End for High-Resolution
 Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus), Section IV, states its SNR
-for the same 1 mV echo. At tt, for example, 5.00 dB of gain gives a peak of 1.78 mV, and
-against 83 uV rms of noise that is 26.6 dB.
+for the same 1 mV echo. At tt, for example, 4.87 dB of gain gives a peak of 1.75 mV, and
+against 84 uV rms of noise that is 26.4 dB.
 
 The noise at the load by source, in uV rms from 10 to 120 MHz (`make noise-budget`,
 schematic core so that the LNA and limiter can be told apart):
@@ -206,24 +264,24 @@ schematic core so that the LNA and limiter can be told apart):
 | Source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | LNA inverter and switches | 76.8 | 86.7 | 71.1 | 90.1 | 84.2 |
-| LNA feedback resistor | 33.4 | 31.4 | 33.5 | 30.9 | 32.8 |
+| LNA feedback resistor | 33.4 | 31.4 | 33.5 | 30.9 | 32.7 |
 | Transducer, 30 kohm | 31.6 | 31.0 | 30.1 | 31.5 | 28.9 |
 | Follower | 13.6 | 11.3 | 17.8 | 12.4 | 17.9 |
 | Pulser resistor and diodes | 7.0 | 6.7 | 6.9 | 6.9 | 6.8 |
 | Load, 50 ohm | 4.6 | 4.8 | 4.7 | 5.5 | 4.9 |
-| Limiter | 6.0 | 5.3 | 10.7 | 5.2 | 18.0 |
+| Limiter | 6.0 | 5.3 | 10.7 | 5.2 | 18.3 |
 | Control logic | 2.3 | 1.7 | 2.6 | 2.6 | 3.7 |
 | Bias | 1.6 | 1.3 | 2.0 | 1.4 | 1.8 |
-| Total | 91.2 | 98.4 | 87.2 | 101.6 | 98.6 |
+| Total | 91.2 | 98.4 | 87.2 | 101.6 | 98.7 |
 
 The LNA's channel noise is about 70% of the noise power, and `Rf` and the transducer's
-30 kohm come next at about 12% each. The schematic core has about 1.4 dB more gain than the
-extracted one, so its output noise is about 9% higher than the `noise` bench reads on the
-extracted core, at much the same SNR.
+30 kohm come next at about 12% each. The schematic core has more gain than the extracted
+one, so its output noise at tt is about 8% higher than the `noise` bench reads on the
+extracted core (91 against 84 uV rms), at much the same SNR.
 
 The model gives the SNR against echo amplitude (`make model-records`, model fitted at each
-corner). An SNR of 18 dB needs an echo of 374 uV at tt and 470 uV at sf, and the chain
-compresses by 1 dB at 49 mV (fs) to over 100 mV.
+corner). An SNR of 18 dB needs an echo of 381 uV at tt and 481 uV at sf, and the chain
+compresses by 1 dB at 51 mV (fs) to over 100 mV.
 
 ![Model SNR against echo amplitude](plots/model_snr.png)
 
@@ -277,7 +335,7 @@ The shaded band is 20 to 80 MHz, where the flatness row applies.
 ![One pulse at tt](plots/pulse_tt.png)
 
 One 100 V pulse at 100 ns and a 1 mV echo 600 ns later at tt (`make plots`, extracted
-core). The input is held between about -0.3 V and vdd + 0.34 V and returns to its operating
+core). The input is held between about -0.3 V and vdd + 0.31 V and returns to its operating
 point within about 100 ns. The LNA output takes longer to come back, but it is back in its
 linear range well before the echo.
 
@@ -288,13 +346,13 @@ the 100 V pulse at 1100 ns and a 1 mV, four-cycle echo at 1700 ns.
 
 ## Area
 
-The drawn core, `etaclamp_core`, is 137.0 um by 107.3 um, 14 704 um2 (`signoff run signoff/etaclamp_core.toml`).
+The drawn core, `etaclamp_core`, is 144.0 um by 110.6 um, 15 924 um2 (`signoff run signoff/etaclamp_core.toml`).
 The two 5 pF MIM capacitors of the clamp rests take about a third of it, with the rests'
 poly resistors under them.
 
 The follower, bias and control logic are not drawn. Drawn at the core's own density of
-1.98 um2 of layout for each um2 of device, they would add about 8 100 um2, so the
-macro would be about 22 800 um2 before the wiring between blocks and the supply ring
+2.14 um2 of layout for each um2 of device, they would add about 8 800 um2, so the
+macro would be about 24 700 um2 before the wiring between blocks and the supply ring
 (`make area`, `doc/area_estimate.txt`).
 
 ![The drawn core](plots/etaclamp_core.png)

@@ -172,6 +172,48 @@ disabled) on the schematic, at the corner named.
    leave 31 mV of margin on the drain-source voltage. Rows `clamp_n_vds`, `clamp_p_vds` and
    their `_range` rows hold the figure at 1.95 V.
 
+### Why the specified limiter is out of reach
+
+The specification's technique switches two large clamps by feedback inverters that sense
+the LNA output. Attempts 1, 2 and 5 above, and the weak gates of the first limiter (its
+attempt 2), all tried it and pumped, latched or rang. The best they held was -1.6 V with
+weak gates and vdd + 1.0 V with dead-band inverters. Worked through with the landed design,
+the loop fails in three places, and no sizing mends all three:
+
+1. **It is too slow at the slow corners.** A 2 ps step run of the first nanosecond of the
+   pulse (scratch copy of `pulse`, extracted core, five corners) has the input resting 1.2
+   to 1.5 V from the nearer limit and moving at 4.5 to 5.9 V/ns by 200 ps, so an unclamped
+   input passes a limit 285 to 330 ps after the pulse starts. The LNA output has moved
+   0.3 V, the least trip margin that echoes of tens of millivolts leave an inverter, after
+   111 ps (ff) to 159 ps (ss). An inverter of 32/64 um into a 0.5 pF clamp gate then takes
+   41 to 87 ps to its 50% point with a 57 to 138 ps transition (`make tables`, ff to ss), so
+   it drives the clamp fully 200 ps (ff) to 315 ps (ss, fs) after the start. That is
+   about 100 ps early at ff and up to 25 ps late at ss, sf and fs, before the inverter's
+   own load on the LNA output is counted.
+2. **The hold has far too much loop gain.** While a common-source clamp holds 43 mA, its
+   transconductance is about 0.2 S, and with the LNA's gain of about 30 and an inverter's
+   of about 7 into the input's 5 pF the loop crosses unity near 1 THz. The LNA and the
+   inverter each put a pole near 2 to 5 GHz, so a 45 degree margin needs about 500 times
+   less gain. The loop can only hold bang-bang, which attempt 2 showed as a rail-to-rail
+   oscillation at ss.
+3. **The release fires the opposite clamp.** When the pulse current turns, the clamp stays
+   on for one loop delay, 150 to 250 ps from the times in item 1. At its 43 mA it removes 6
+   to 11 pC that the pulse no longer brings, about 2 V on the 3 to 5 pF of the input, which
+   passes the other limit and fires the other clamp. Attempt 1 ended with both clamps
+   carrying 33 mA against each other.
+
+Items 2 and 3 are hand calculations from the operating points (`op`) and the delay tables.
+Read literally, "drains to the rails" makes each clamp a follower, and an inverter in a
+follower's loop turns its feedback positive. The paper that introduced the technique let
+its input reach 7 V, the breakdown of its process ("A 100-V Withstanding Analog-Front-End
+for High-Resolution Intravascular Ultrasound Imaging", Section III), against our 0.5 V
+beyond the rails. So the limiter keeps its follower clamps armed from replica rests, which
+turn on with no loop delay and have no loop to release. Their cost against a common-source
+pair is the input capacitance (the limiter loads the input with 0.44 to 0.50 pF,
+`limiter_cin`, against 0.17 pF for a common-source pair at full drive) and the rests'
+current, which stays on while the macro is disabled. `limiter_technique` stays in
+`signoff/pending` with this record.
+
 ## Layout
 
 **Input capacitance of the drawn core.** Extraction puts about 354 fF on `in` and 100 fF on
@@ -184,6 +226,52 @@ between the input and output trunks won back 0.1 dB, so the rest was left as it 
 **Poly resistor model.** Magic extracts `res_high_po` at 0.35 um as the width-specific model
 `sky130_fd_pr__res_high_po_0p35`, which reads about 13% above the generic model at the same
 length. The core's schematics now use that model, with `Rf` at 123 um for 130 kohm.
+
+**Clamp current on the drawn metal.** The first drawing took each clamp's 43 mA from the
+`in` port through a 1 um metal 3 lane and a 1 um metal 2 bus along the fingers, and to the
+rails through 1 um metal 2. The sign-off extraction has capacitance only, so no bench saw
+it. Extracted with wire resistance, the core had 4.6 ohm (n) and 5.6 ohm (p) from the `in`
+port to the clamp sources, with the current shared equally between the fingers, and 7.8 ohm
+from the `vdd` port to the n drain poly. We widened the paths in three steps, each checked
+with `signoff extract` and a 70 ns record of `core_clamp` at ss and sf, 1.62 V, 85 C, on a
+scratch configuration with `parasitics = "rc"`:
+
+1. An input lane of 8 um in metal 2, 3 and 4, clamp buses of 3 um with metal 3 and 4 over
+   them, and 3 um rail stubs. The input path fell to about 1 ohm, most of it the contacts
+   and diffusion of the fingers themselves (24 ohm a finger on the n side and 52 ohm on the
+   p side in the extraction). The port still reached -0.449 V and vdd + 0.512 V at ss,
+   85 C, both on the first edge of the pulse, 50 mV beyond the later edges. A 16 um lane
+   gave the same extracted resistance.
+2. Before the clamp conducts, the input moves at about 8 V/ns, and the clamp's gate
+   overlap capacitance drags its gate along. The extraction puts each finger's gate poly
+   at the finger's centre (1.7 kohm for a 10 um finger), and the gates reached their 5 pF
+   rests through 0.4 um of metal 2: 89 ohm from the n rest's plate to the n clamp gates and
+   42 ohm on the p side. The gate feeds are now 3.5 um wide and the n clamp has 60 fingers
+   of 5 um (21 and 24 ohm). The port reached -0.416 V and vdd + 0.491 V at ss, 85 C, and
+   -0.439 V and vdd + 0.466 V at sf. The narrower fingers raise the n clamp's worst
+   drain-source voltage from 1.90 V to 1.93 V (sf, 1.98 V, 85 C, `release` in CI,
+   schematic core), inside the 1.95 V row.
+3. That left 9 mV on the p side, which loses about 37 mV to its finger contacts at the
+   peak. The p replica is now half as wide (0.75 um, 1/1330 of the clamp), so its rest sits
+   about 40 mV further below vdd and the port reaches vdd + 0.450 V at ss, 85 C. The clamp
+   still carries only leakage at rest.
+
+The `in` port during the pulse, lowest and highest above vdd in volts, from `core_clamp`
+(150 ns record, both polarities):
+
+| Layout | Extraction | ss, 1.62 V, 85 C | sf, 1.62 V, 85 C | Run |
+|---|---|---|---|---|
+| first drawing | capacitance | -0.357, 0.417 | -0.374, 0.403 | `signoff sim`, scratch configuration |
+| first drawing | with wire resistance | -0.570, 0.683 | -0.590, 0.676 | `signoff sim`, scratch configuration |
+| widened | capacitance | -0.373, 0.377 | -0.393, 0.355 | `signoff sim`, scratch configuration |
+| widened | with wire resistance | -0.416, 0.450 | -0.439, 0.420 | `signoff run signoff/etaclamp_core.toml` in CI |
+
+With capacitance only, the n side reads about 20 mV lower than before, because a 5 um
+finger has a slightly higher threshold than a 10 um one. The wider metal adds about 105 fF
+on `in` (456 fF against 351 fF in the capacitance extraction), most of it between the input
+and drain buses, which costs 0.15 dB of gain at fs (`ac`). A 300 ns record at the five
+corners had the input back between 0.46 V and 1.17 V from 60 ns on, 15 ns after the pulse
+ends, so the bench records 150 ns.
 
 ## Follower
 

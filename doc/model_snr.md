@@ -6,10 +6,10 @@ The SNR is the SNR of the specification: the echo's peak at the load over the rm
 
 | Corner (model) | Gain at 40 MHz (dB) | Noise at the load (uV rms) | EMF-referred noise at 40 MHz (nV/rtHz) | SNR at 1 mV (dB) | Echo for 18 dB (uV) | 1 dB compression (mV) | SNR at 100 mV (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 5.00 | 83.7 | 4.45 | 26.6 | 374 | over 100 | 66.0 |
-| ss | 5.13 | 90.9 | 4.85 | 26.0 | 400 | over 100 | 65.7 |
-| ff | 4.00 | 80.4 | 4.78 | 25.9 | 403 | 84 | 64.6 |
-| sf | 4.07 | 94.6 | 5.68 | 24.6 | 470 | over 100 | 63.9 |
-| fs | 3.91 | 91.4 | 5.58 | 24.7 | 463 | 49 | 62.7 |
+| tt | 4.87 | 84.1 | 4.55 | 26.4 | 381 | over 100 | 65.8 |
+| ss | 5.01 | 91.5 | 4.96 | 25.8 | 408 | over 100 | 65.5 |
+| ff | 3.84 | 80.7 | 4.88 | 25.7 | 412 | 86 | 64.5 |
+| sf | 3.93 | 95.2 | 5.81 | 24.4 | 481 | over 100 | 63.8 |
+| fs | 3.75 | 91.8 | 5.71 | 24.5 | 474 | 51 | 62.5 |
 
 ![Model SNR against echo amplitude](plots/model_snr.png)
