@@ -11,10 +11,6 @@ METAL_RATING = {"met1": (2.8, 6.1), "met2": (2.8, 6.1), "met3": (6.8, 14.9), "me
 CUT_RATING = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
 SHEET_OHM = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
 
-# The kit states its res_high_po model valid up to 500 uA per um of width, an instantaneous
-# bound rather than a rating over time.
-POLY_MODEL_MA_PER_UM = 0.5
-
 
 class RatingError(ValueError):
     pass
@@ -96,7 +92,10 @@ def rate_limit_hz(pieces, charge, square):
 
 
 def poly_peak_ma_per_um(current, width_um):
-    """Peak current density of a poly resistor of this total width, in mA per um."""
+    """Peak current density of a poly resistor of this total width, in mA per um.
+
+    The kit rates no current over time for res_high_po, and states its model valid up to
+    0.5 mA per um, so this is a peak to hold against that bound."""
     if not width_um > 0:
         raise RatingError(f"a resistor {width_um} um wide")
     current = np.asarray(current, dtype=float)

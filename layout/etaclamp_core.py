@@ -450,7 +450,7 @@ def wire(cell, layer, x0, y0, x1, y1, pins=(), stacks=None):
 def strap(cell, box):
     """Metal 3 and 4 over a metal 2 bus, kept 0.3 um from the strap of the bus beside it."""
     x0, y0, x1, y1 = box
-    stack(cell, (x0, y0 + 50, x1, y1 - 50), "met2", "met4")
+    stack(cell, (x0, y0 + STRAP_INSET, x1, y1 - STRAP_INSET), "met2", "met4")
 
 
 def jumper(cell, x, pins, width=PAD):
@@ -481,6 +481,7 @@ IN_LANE = 8000
 CLAMP_BUS = 3000
 RAIL_STUB = 3000
 GATE_FEED = 3500
+STRAP_INSET = 50
 
 # Fingers, finger width and replica width (um) of each clamp. The n clamp's fingers are 5 um
 # long, so each gate's poly is short and the gates keep still while the input's edge passes.
@@ -666,7 +667,8 @@ def clamp_paths():
     or cut, a via layer and its count, with the number of such pieces in parallel.
     """
     strip = (CONTACT + 90) / 1000
-    stack_widths = {"met2": CLAMP_BUS / 1000, "met3": (CLAMP_BUS - 100) / 1000, "met4": (CLAMP_BUS - 100) / 1000}
+    strap_width = (CLAMP_BUS - 2 * STRAP_INSET) / 1000
+    stack_widths = {"met2": CLAMP_BUS / 1000, "met3": strap_width, "met4": strap_width}
     strip_vias = cut_count(CLAMP_BUS, VIA1, VIA1_SPACE, 85)
     lane_vias = (cut_count(RAIL, VIA2, VIA2_SPACE, VIAS["met3"][3])
                  * cut_count(RAIL_STUB, VIA2, VIA2_SPACE, VIAS["met3"][3]))
