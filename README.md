@@ -94,7 +94,7 @@ miss their stretch rows. Two items stay open in `signoff/pending`, which CI prin
   disabled at 85 C.
 - `review_drain_poly_current`. The drawn metal carries the clamp current at pulse rates up
   to 25.6 MHz, where the 3 um metal 2 stubs to the supply lanes reach their average rating
-  (`release`, worst corner). Each clamp's drain poly, though, carries 1.25 mA per um at the
+  (`release`, clamp currents of the schematic core, worst corner). Each clamp's drain poly, though, carries 1.25 mA per um at the
   43 mA peak, over the 0.5 mA per um up to which the kit states its resistor model valid,
   and the kit rates no average or rms current for the poly (`doc/datasheet.md`, "Pulse
   rate").
