@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "etaclamp.toml"
 BUILD = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.md"
-BENCHES = ("ac", "pulse", "pulse_off", "release", "wake", "powerdown", "startup", "loop")
+BENCHES = ("ac", "pulse", "pulse_off", "release", "stress", "wake", "powerdown", "startup", "loop")
+STRESS = ("stress",)
 MOST_JOBS = 6
 
 PULSE_OFF = """
@@ -61,6 +62,12 @@ CROSSINGS = [Crossing(*values) for values in (
     ("tt", 1.98, 85, "typical"),
 )]
 
+# The stress bench over the whole supply and temperature range, at each process with the
+# passives of its own corner
+CORNER_PASSIVES = {"tt": "typical", "ss": "high", "ff": "low", "sf": "high", "fs": "low"}
+STRESS_CROSSINGS = [Crossing(process, vdd, temp, passives) for process, passives in CORNER_PASSIVES.items()
+                    for vdd in (1.62, 1.98) for temp in (0, 85)]
+
 
 @dataclasses.dataclass(frozen=True)
 class Row:
@@ -102,7 +109,8 @@ def write_config(path, crossings):
     text = f'include = "{CONFIG.relative_to(ROOT)}"\nname = "crossings"\n'
     if not has_bench(CONFIG, "pulse_off"):
         text += PULSE_OFF
-    text += "".join("\n" + crossing.corner() for crossing in crossings)
+    unique = {crossing.name: crossing for crossing in crossings}
+    text += "".join("\n" + crossing.corner() for crossing in unique.values())
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
@@ -194,18 +202,33 @@ def own_settings(crossing):
     return f"temp={float(crossing.temp):.1f} vdd={crossing.vdd:g}"
 
 
-def simulate(config, crossing):
+def simulate(config, crossing, benches=BENCHES, folder=BUILD):
     # The crossing's own supply and temperature replace every row's sweep, so each bench
     # runs once here.
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", crossing.name,
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", crossing.name,
                "--at", f"vdd={crossing.vdd:g}", "--at", f"temp={crossing.temp:g}",
-               "--samples", "0", "-j", "1", "--out", str((BUILD / crossing.name).relative_to(ROOT))]
+               "--samples", "0", "-j", "1", "--out", str((folder / crossing.name).relative_to(ROOT))]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         return None, str(error)
-    (BUILD / f"{crossing.name}.log").write_text(done.stdout + done.stderr)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{crossing.name}.log").write_text(done.stdout + done.stderr)
     return done.returncode, done.stdout
+
+
+NODE_LINE = re.compile(r"(highest|lowest): (\S+) at (\S+) V, (pulse up|pulse down)")
+
+
+def stress_nodes(folder):
+    """{"highest": "NODE, POLARITY", "lowest": ...} from the one post.log of a stress run under FOLDER."""
+    logs = sorted(folder.glob("spec/stress/*/post.log"))
+    if len(logs) != 1:
+        raise CrossingsError(f"expected one stress post.log under {folder}, found {len(logs)}")
+    found = {match[1]: f"`{match[2]}`, {match[4]}" for match in NODE_LINE.finditer(logs[0].read_text())}
+    if set(found) != {"highest", "lowest"}:
+        raise CrossingsError(f"{logs[0]} names no highest or no lowest node")
+    return found
 
 
 def judge(outcome, rows):
@@ -222,7 +245,30 @@ def judge(outcome, rows):
     return judged
 
 
-def document(crossings, outcomes, rows, date):
+def stress_section(crossings, outcomes, nodes, rows):
+    """The stress sweep, a crossing a line, with the node that set each extreme."""
+    lines = ["", "## Stress over supply and temperature", "",
+             "The `stress` bench was run once at every process at 1.62 and 1.98 V and 0 and 85 C, with the "
+             "passives of the process's own corner. It saves every node of the top level, the follower and the "
+             "bias through the pulse in both polarities, and prints the highest node above the supply and the "
+             "lowest node, each with the node that set it and the polarity whose run did.", "",
+             "| Crossing | `stress.node_over_v` | Highest node | `stress.node_min_v` | Lowest node | "
+             "`stress.gate_offset_600ns_mv` |", "|---|---|---|---|---|---|"]
+    for crossing, outcome, named in zip(crossings, outcomes, nodes):
+        judged = judge(outcome, rows)
+        if outcome.failures:
+            lines.append(f"| `{crossing.name}` | **FAILED** | | **FAILED** | | **FAILED** |")
+            continue
+        cells = []
+        for figure in ("node_over_v", "node_min_v", "gate_offset_600ns_mv"):
+            key = f"stress.{figure}"
+            cells.append(" ".join(filter(None, [outcome.figures.get(key, ""), judged.get(key)])))
+        lines.append(f"| `{crossing.name}` | {cells[0]} | {named.get('highest', '')} | {cells[1]} | "
+                     f"{named.get('lowest', '')} | {cells[2]} |")
+    return lines
+
+
+def document(crossings, outcomes, rows, date, stress=None):
     lines = [f"Generated by `make crossings` on {date}; do not edit.", "",
              "# Crossings of the specification's ranges", "",
              f"The shortest bench of every block ({', '.join(f'`{bench}`' for bench in BENCHES)}) was run once at "
@@ -258,6 +304,10 @@ def document(crossings, outcomes, rows, date):
                 cells.append("")
         lines.append(f"| `{key.rstrip('.')}` | {names} | " + " | ".join(cells) + " |")
 
+    if stress:
+        lines += stress_section(*stress, rows)
+        crossings = crossings + stress[0]
+        outcomes = outcomes + stress[1]
     failures = [(crossing, bench, text) for crossing, outcome in zip(crossings, outcomes) for bench, text in outcome.failures]
     if failures:
         lines += ["", "## Failures", "", "| Crossing | Bench | What signoff sim printed |", "|---|---|---|"]
@@ -272,29 +322,42 @@ def main():
     args = parser.parse_args()
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs takes 1 to {MOST_JOBS}")
-    known = {crossing.name: crossing for crossing in CROSSINGS}
+    known = {crossing.name for crossing in CROSSINGS + STRESS_CROSSINGS}
     if unknown := [name for name in args.names if name not in known]:
-        parser.error(f"no crossing {', '.join(unknown)}; there are {', '.join(known)}")
-    crossings = [known[name] for name in args.names] if args.names else CROSSINGS
+        parser.error(f"no crossing {', '.join(unknown)}; there are {', '.join(sorted(known))}")
+    chosen = [crossing for crossing in CROSSINGS if not args.names or crossing.name in args.names]
+    swept = [crossing for crossing in STRESS_CROSSINGS if not args.names or crossing.name in args.names]
 
     config = BUILD / "crossings.toml"
-    write_config(config, CROSSINGS)
+    write_config(config, CROSSINGS + STRESS_CROSSINGS)
     rows = load_rows(config)
+    folder = BUILD / "stress"
+    jobs = [(crossing, BENCHES, BUILD) for crossing in chosen] + [(crossing, STRESS, folder) for crossing in swept]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = list(pool.map(lambda crossing: simulate(config, crossing), crossings))
+        done = list(pool.map(lambda job: simulate(config, *job), jobs))
 
-    outcomes = []
-    for crossing, (returncode, output) in zip(crossings, done):
+    outcomes, nodes = [], []
+    for (crossing, benches, where), (returncode, output) in zip(jobs, done):
         if returncode is None:
             outcomes.append(Outcome(failures=[("", f"signoff could not be started: {output}")]))
+            nodes.append({})
             continue
+        log = (where / f"{crossing.name}.log").relative_to(ROOT)
         try:
-            outcomes.append(parse(output, returncode, crossing.name, BENCHES, rows, own_settings(crossing)))
+            outcomes.append(parse(output, returncode, crossing.name, benches, rows, own_settings(crossing)))
         except CrossingsError as error:
-            outcomes.append(Outcome(failures=[("", f"output not understood ({error}); see build/crossings/{crossing.name}.log")]))
+            outcomes.append(Outcome(failures=[("", f"output not understood ({error}); see {log}")]))
+        nodes.append({})
+        if benches == STRESS:
+            try:
+                nodes[-1] = stress_nodes(where / crossing.name)
+            except CrossingsError as error:
+                outcomes[-1].failures.append(("stress", str(error)))
 
-    DOCUMENT.write_text(document(crossings, outcomes, rows, datetime.datetime.now(datetime.timezone.utc).date().isoformat()))
-    failed = [crossing.name for crossing, outcome in zip(crossings, outcomes) if outcome.failures]
+    count = len(chosen)
+    DOCUMENT.write_text(document(chosen, outcomes[:count], rows, datetime.datetime.now(datetime.timezone.utc).date().isoformat(),
+                                 (swept, outcomes[count:], nodes[count:])))
+    failed = [job[0].name for job, outcome in zip(jobs, outcomes) if outcome.failures]
     print(f"wrote {DOCUMENT.relative_to(ROOT)}" + f"; failures at {', '.join(failed)}" * bool(failed))
     return 1 if failed else 0
 

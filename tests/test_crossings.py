@@ -162,3 +162,66 @@ def test_shortened_line_keeps_its_figures():
     line = next(line for line in SAMPLE.splitlines() if line.startswith("startup "))
     text = SAMPLE.replace(line, line + " and 4 more")
     assert parse(text).figures == parse(SAMPLE).figures
+
+
+# Stress sweep
+
+STRESS_ROWS = {
+    "node_high": Row("stress.node_over_v"),
+    "node_low": Row("stress.node_min_v"),
+}
+STRESS_OUTPUT = """stress sf_1v98_0c_high temp=0.0 vdd=1.98: pulse_start_ns=100, echo_start_ns=700, node_over_v=1.0305, node_min_v=-0.2956, gate_offset_600ns_mv=39.01
+row node_high, missed: 1.0305 V (at most 0.7) at sf_1v98_0c_high temp=0.0 vdd=1.98
+row node_low, met: -0.2956 V (at least -0.7) at sf_1v98_0c_high temp=0.0 vdd=1.98
+Not a sign-off. Schematic of etaclamp_follower; runs in build/crossings/stress/sf_1v98_0c_high/spec
+"""
+STRESS_LOG = """node_over_v = 1.0305
+node_min_v = -0.2956
+gate_offset_600ns_mv = 39.01
+highest: v(xtop.xfol.gn) at 3.0105 V, pulse up
+lowest: v(in) at -0.2956 V, pulse down
+"""
+
+
+def stress_folder(tmp_path, text=STRESS_LOG, runs=("sf_temp_0.0_vdd_1.98",)):
+    for run in runs:
+        folder = tmp_path / "spec" / "stress" / run
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    return tmp_path
+
+
+def test_stress_sweep_has_every_process_supply_and_temperature():
+    names = [crossing.name for crossing in crossings.STRESS_CROSSINGS]
+    assert len(set(names)) == 20
+    assert "sf_1v98_0c_high" in names and "ff_1v62_85c_low" in names and "tt_1v98_0c_typical" in names
+    assert {(crossing.process, crossing.passives) for crossing in crossings.STRESS_CROSSINGS} == set(crossings.CORNER_PASSIVES.items())
+
+
+def test_stress_nodes_of_a_run(tmp_path):
+    assert crossings.stress_nodes(stress_folder(tmp_path)) == {
+        "highest": "`v(xtop.xfol.gn)`, pulse up", "lowest": "`v(in)`, pulse down"}
+
+
+@pytest.mark.parametrize("text, runs, message", [
+    (STRESS_LOG.replace("highest:", "top:"), ("sf",), "names no highest or no lowest node"),
+    (STRESS_LOG, (), "found 0"),
+    (STRESS_LOG, ("sf", "sf_temp_0.0_vdd_1.98"), "found 2"),
+], ids=["no highest", "no run", "two runs"])
+def test_stress_nodes_reject(tmp_path, text, runs, message):
+    with pytest.raises(CrossingsError, match=re.escape(message)):
+        crossings.stress_nodes(stress_folder(tmp_path, text, runs))
+
+
+def test_document_has_the_stress_sweep(tmp_path):
+    swept = [next(one for one in crossings.STRESS_CROSSINGS if one.name == "sf_1v98_0c_high")]
+    outcome = crossings.parse(STRESS_OUTPUT, 1, swept[0].name, crossings.STRESS, STRESS_ROWS, "temp=0.0 vdd=1.98")
+    assert outcome.failures == []
+    nodes = [crossings.stress_nodes(stress_folder(tmp_path))]
+    broken = crossings.Outcome(failures=[("stress", "expected one stress post.log")])
+    text = crossings.document([], [], STRESS_ROWS, "2026-01-02", (swept * 2, [outcome, broken], nodes + [{}]))
+    lines = text.splitlines()
+    assert ("| `sf_1v98_0c_high` | 1.0305 **MISSED** | `v(xtop.xfol.gn)`, pulse up | -0.2956 met | "
+            "`v(in)`, pulse down | 39.01 |") in lines
+    assert "| `sf_1v98_0c_high` | **FAILED** | | **FAILED** | | **FAILED** |" in lines
+    assert "| `sf_1v98_0c_high` | stress | expected one stress post.log |" in lines

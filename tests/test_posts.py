@@ -205,6 +205,50 @@ def write_core_clamp(folder, order=1):
         write_table(folder / f"core_clamp{run}.txt", {"time": time, "v(in)": vin})
 
 
+# post_stress
+
+STRESS_VDD = 1.8
+STRESS_NODES = sorted(
+    ["v(in)", "v(out)", "v(en)", "v(ready)", "v(vdd)"]
+    + [f"v(xtop.{net})" for net in ("lna_out", "en_i", "en_n", "vbn", "vbp", "ready_b")]
+    + [f"v(xtop.xfol.{net})" for net in ("top", "mid", "rep", "rpb", "gn", "gp", "src")]
+    + [f"v(xtop.xbias.{net})" for net in ("ndeg", "copy", "sense", "low", "kick")])
+# (node, volts) of the excursion after the pulse in each run, and the follower gates' shift at the echo
+STRESS_HIGHS = [("v(xtop.xfol.gn)", 2.51), ("v(xtop.xfol.src)", 2.62)]
+STRESS_LOWS = [("v(xtop.xfol.gp)", -0.45), ("v(in)", -0.38)]
+STRESS_GATE_SHIFTS = [("v(xtop.xfol.gn)", 0.012), ("v(xtop.xfol.gp)", -0.030)]
+
+
+def stress_netlist():
+    # The macro as the bench places it, from the project's own blocks
+    spice = ROOT / "spice"
+    top = (spice / "etaclamp_top.spice").read_text() + "xtop in out en ready vdd 0 etaclamp_top\n"
+    cells = "".join((spice / f"etaclamp_{name}.spice").read_text() for name in ("follower", "bias"))
+    return top, cells
+
+
+def write_stress(folder, order=1):
+    # The spans at 40 ns come before the pulse and must not count
+    (folder / "run.log").write_text("Circuit: * stress\npulse_start_ns = 100\necho_start_ns = 700\n")
+    top, cells = stress_netlist()
+    (folder / "run.sp").write_text(top)
+    (folder / "cells.spice").write_text(cells)
+    for run, (high, low, shift) in enumerate(zip(STRESS_HIGHS[::order], STRESS_LOWS[::order],
+                                                 STRESS_GATE_SHIFTS[::order]), start=1):
+        time = uneven_time(720e-9, 0.1e-9, 0.3e-9, seed=70 + run)
+        columns = {"time": time}
+        for node in STRESS_NODES:
+            spans = [(40e-9, 45e-9, 3.5 if node == "v(xtop.vbn)" else -1.5)]
+            if node == high[0]:
+                spans.append((110e-9, 112e-9, high[1]))
+            if node == low[0]:
+                spans.append((130e-9, 132e-9, low[1]))
+            if node == shift[0]:
+                spans.append((650e-9, 720e-9, 0.9 + shift[1]))
+            columns[node] = levels(time, 0.9, spans)
+        write_table(folder / f"stress{run}.txt", columns)
+
+
 # post_wake
 
 ENABLE = 200e-9
@@ -300,6 +344,8 @@ CASES = {
     "pulse_off reversed": ("post_excursion.py pulse_off off_", PULSE_VDD, lambda folder: write_pulse_off(folder, -1)),
     "core_clamp forward": ("post_excursion.py core_clamp", CORE_VDD, lambda folder: write_core_clamp(folder, 1)),
     "core_clamp reversed": ("post_excursion.py core_clamp", CORE_VDD, lambda folder: write_core_clamp(folder, -1)),
+    "stress forward": ("post_stress.py", STRESS_VDD, lambda folder: write_stress(folder, 1)),
+    "stress reversed": ("post_stress.py", STRESS_VDD, lambda folder: write_stress(folder, -1)),
     "wake 150 ns": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 150e-9)),
     "wake 620 ns": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 620e-9)),
     "wake late enable": ("post_wake.py", WAKE_VDD, lambda folder: write_wake(folder, 150e-9, enable=350e-9, tone_mv=0.5)),
@@ -327,6 +373,11 @@ BROKEN = {
     "core_clamp2.txt missing": "core_clamp forward",
     "core_clamp1.txt text in a cell": "core_clamp forward",
     "run.log garbled, core_clamp": "core_clamp forward",
+    "stress2.txt missing": "stress forward",
+    "stress1.txt text in a cell": "stress forward",
+    "stress1.txt without v(xtop.xfol.gp)": "stress forward",
+    "run.log garbled, stress": "stress forward",
+    "cells.spice missing": "stress forward",
     "wake2.txt missing": "wake 150 ns",
     "wake1.txt text in a cell": "wake 150 ns",
     "run.log missing, wake": "wake 150 ns",
@@ -456,6 +507,36 @@ def test_excursion_needs_its_stem(tmp_path):
     assert process.returncode != 0 and "usage" in stderr
 
 
+@pytest.mark.parametrize("case, run", [("stress forward", "pulse down"), ("stress reversed", "pulse up")])
+def test_stress_highest_and_lowest_node(runs, case, run):
+    returncode, stdout, _ = runs[case]
+    result = figures(runs[case])
+    assert set(result) == {"node_over_v", "node_min_v", "gate_offset_600ns_mv"}
+    assert result["node_over_v"] == pytest.approx(2.62 - STRESS_VDD, abs=2e-4)
+    assert result["node_min_v"] == pytest.approx(-0.45, abs=2e-4)
+    assert result["gate_offset_600ns_mv"] == pytest.approx(30.0, abs=0.01)
+    other = "pulse up" if run == "pulse down" else "pulse down"
+    assert f"highest: v(xtop.xfol.src) at 2.6200 V, {run}" in stdout
+    assert f"lowest: v(xtop.xfol.gp) at -0.4500 V, {other}" in stdout
+
+
+def test_stress_nodes_of_the_macro():
+    top, cells = stress_netlist()
+    assert post_stress.macro_nodes(top + cells) == STRESS_NODES
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("xtop in out", "xmacro in out"), "expected one instance xtop of etaclamp_top, found 0"),
+    (lambda text: text + "xtop in out en ready vdd 0 etaclamp_top\n", "found 2"),
+    (lambda text: text.replace("xtop in out en ready vdd 0", "xtop in out en vdd 0"), "is not an etaclamp_top"),
+    (lambda text: text.replace(".subckt etaclamp_follower", ".subckt etaclamp_spare"), "expected one .subckt etaclamp_follower"),
+], ids=["no instance", "two instances", "port missing", "no follower"])
+def test_stress_nodes_reject(change, message):
+    top, cells = stress_netlist()
+    with pytest.raises(SystemExit, match=re.escape(message)):
+        post_stress.macro_nodes(change(top + cells))
+
+
 @pytest.mark.parametrize("case, gain_db", [("frame double", 6.02), ("frame half", -6.02), ("frame late", 6.02)])
 def test_frame_worse_polarity_and_excursions(runs, case, gain_db):
     result = figures(runs[case])
@@ -480,6 +561,7 @@ import electromigration as em  # noqa: E402
 import etaclamp_core as layout  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
+import post_stress  # noqa: E402
 
 CASES_FOLDER = ROOT / "tests" / "cases"
 EXTRACTED = (CASES_FOLDER / "loop_core_extracted.spice").read_text()
