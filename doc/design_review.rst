@@ -309,8 +309,8 @@ at rest and the source body bias showed no fault.
 Review of the drawn core and the limiter technique
 --------------------------------------------------
 
-The drawn core was then read as built, with the core extracted with wire resistance and
-the limiter's technique worked by hand against the landed runs. Two faults are kept here.
+The landed design was then read as built, with the core extracted with wire resistance and
+the limiter's technique worked by hand against the landed runs. Three faults are kept here.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,12 @@ the limiter's technique worked by hand against the landed runs. Two faults are k
        ``signoff/etaclamp_core.toml`` (``parasitics = "rc"``); ``release`` prints
        ``pulse_rate_n_khz``, ``pulse_rate_p_khz`` and ``drain_poly_peak_ma_per_um``;
        ``review_drain_poly_current`` in ``signoff/pending``.
+   * - T2
+     - In the pulse the follower's n gate, coupled from the rail-to-rail LNA output, rose
+       0.75 to 1.03 V above the supply.
+     - high
+     - The pass device ``xpass`` limits what reaches it. Now 0.61 V at worst.
+     - ``stress``, rows ``node_high`` and ``node_high_range``.
    * - T3
      - Large clamps switched only by feedback inverters that sense the LNA output cannot
        hold this pulse in SKY130. The unclamped input passes a limit 285 to 330 ps after

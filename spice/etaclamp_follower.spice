@@ -14,7 +14,11 @@ xr2 rpb gp vss sky130_fd_pr__res_high_po w=0.35 l=28  $ 29 kohm, 40 ns
 * The gp bias path is opened while disabled. Otherwise gp, pulled to vdd, forward-biases the
 * replica PMOS drain into its own well and about 10 uA flows at ff.
 xsw4 rpb en rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small against 29 kohm
-xc1 in gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, divider 0.87
+* The LNA output swings rail to rail in the pulse, and gn rests at the supply. xpass stops
+* passing the swing once fin nears vdd less a threshold, so gn rises at most about 0.6 V
+* above vdd.
+xpass fin vdd in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 0.2 to 0.9 kohm at rest, cut off near vdd - 0.65 V, fin on the shared strip
+xc1 fin gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, divider 0.87
 xc2 in gp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  $ 1.2 pF, divider 0.87
 
 * Output pair

@@ -211,7 +211,7 @@ STRESS_VDD = 1.8
 STRESS_NODES = sorted(
     ["v(in)", "v(out)", "v(en)", "v(ready)", "v(vdd)"]
     + [f"v(xtop.{net})" for net in ("lna_out", "en_i", "en_n", "vbn", "vbp", "ready_b")]
-    + [f"v(xtop.xfol.{net})" for net in ("top", "mid", "rep", "rpb", "gn", "gp", "src")]
+    + [f"v(xtop.xfol.{net})" for net in ("top", "mid", "rep", "rpb", "fin", "gn", "gp", "src")]
     + [f"v(xtop.xbias.{net})" for net in ("ndeg", "copy", "sense", "low", "kick")])
 # (node, volts) of the excursion after the pulse in each run, and the follower gates' shift at the echo
 STRESS_HIGHS = [("v(xtop.xfol.gn)", 2.51), ("v(xtop.xfol.src)", 2.62)]

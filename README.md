@@ -42,41 +42,49 @@ ss and sf at 1.62 V, 85 C. `doc/datasheet.md` has every row at every corner.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Gain, EMF to load, 40 MHz | at least 0 dB | 3.77 dB | fs | extracted | met |
-| Flatness, 20 to 80 MHz | at most 3 dB | 0.53 dB | fs | extracted | met |
-| Gain, 300 mismatch samples | at least 0 dB | 4.70 dB | sf | extracted | met |
-| Flatness, 300 mismatch samples | at most 3 dB | 0.44 dB | fs | extracted | met |
-| Lowest input during the pulse | at least -0.5 V | -0.391 V | sf | extracted | met |
-| Input above supply during the pulse | at most 0.5 V | 0.358 V | fs | extracted | met |
-| Echo 600 ns after the pulse | within 1 dB | 0.26 dB | fs | extracted | met |
+| Gain, EMF to load, 40 MHz | at least 0 dB | 3.66 dB | fs | extracted | met |
+| Flatness, 20 to 80 MHz | at most 3 dB | 0.52 dB | fs | extracted | met |
+| Gain, 300 mismatch samples | at least 0 dB | 4.69 dB | sf | extracted | met |
+| Flatness, 300 mismatch samples | at most 3 dB | 0.52 dB | ss | extracted | met |
+| Lowest input during the pulse | at least -0.5 V | -0.381 V | sf | extracted | met |
+| Input above supply during the pulse | at most 0.5 V | 0.359 V | fs | extracted | met |
+| Echo 600 ns after the pulse | within 1 dB | 0.31 dB | fs | extracted | met |
 | SNR, 1 mV echo, 10 to 120 MHz | at least 18 dB | 24.4 dB | sf | extracted | met |
-| Wake, gain within 1 dB | at most 1000 ns | 250 ns | sf | extracted | met |
+| Wake, gain within 1 dB | at most 1000 ns | 256 ns | fs | extracted | met |
 | Supply power | at most 14 mW at tt | 9.04 mW | tt | extracted | met |
-| Whole frame, echo gain | at least 0 dB | 3.47 dB (4.73 dB at tt) | fs | extracted | met |
+| Whole frame, echo gain | at least 0 dB | 3.30 dB (4.71 dB at tt) | fs | extracted | met |
 | LNA loop phase margin | at least 45 deg | 109 deg | fs | extracted | met |
-| Limiter loop phase margin | at least 45 deg | 60 deg | ss | extracted | met |
+| Limiter loop phase margin | at least 45 deg | 58 deg | ss | extracted | met |
 | Bias start-up ratio at 1 us | at least 0.95 | 1.000 | all | schematic | met |
-| Model gain against the chain at 40 MHz | at most 0.5 dB | 0.022 dB | ss | model | met |
+| Model gain against the chain at 40 MHz | at most 0.5 dB | 0.027 dB | ss | model | met |
 | Control logic testbench failures | 0 | 0 | | logic | met |
 | Unknown outputs after reset | 0 | 0 | | logic | met |
 | Routing violations | 0 | 0 | | logic | met |
 | Slack, slow and fast corners, 5% derate | at least 0 ns | 0.33 ns, 0.51 ns | | logic | met |
+| Highest node of the top level, follower and bias above the supply during the pulse | at most 0.7 V | 0.611 V | sf, 1.98 V, 0 C | extracted | met |
+| Lowest node of the top level, follower and bias during the pulse | at least -0.7 V | -0.415 V | ss | extracted | met |
 | Power-down current at 85 C (stretch) | at most 1 uA | 17.3 uA | ff | extracted | missed |
-| Output impedance (stretch) | 45 to 55 ohm | 40.7 to 57.5 ohm | ff, sf | extracted | missed |
+| Output impedance (stretch) | 45 to 55 ohm | 40.7 to 57.8 ohm | ff, sf | extracted | missed |
 | Lowest voltage on the core's `in` port during the pulse | at least -0.5 V | -0.439 V | sf | extracted with wire resistance | met |
 | Highest voltage on the core's `in` port above the supply | at most 0.5 V | 0.450 V | ss, 85 C | extracted with wire resistance | met |
 
 The project's own rows hold the limiter over the specification's ranges: the echo error is
-0.30 dB at worst over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the clamps carry no more
-than 0.0074 uA 600 ns after the pulse and see at most 1.93 V from drain to source, a pulse
-with enable low stays within -0.41 V and vdd + 0.37 V, the parked levels stay within
-0.12 V of the enabled ones, and 30 mismatch samples at ss, 85 C keep the input within vdd +
-0.39 V. `doc/crossings.md` has every block's shortest bench at the eleven crossings of
-supply, temperature, process and passives (`make crossings`, extracted core). Every row
-holds there except `power`, which the specification sets at tt only and which reads 14.3
-to 15.6 mW at 1.98 V on ff and fs. The drawn core passes DRC, LVS and extraction in
-`signoff run signoff/etaclamp_core.toml`, and all four planted faults (two in circuits, one
-in the layout, one in the logic) are caught.
+0.31 dB at worst over sf and fs at 1.62 and 1.98 V and 0 and 85 C, the clamps carry no more
+than 0.0074 uA 600 ns after the pulse and see at most 1.92 V from drain to source, a pulse
+with enable low stays within -0.41 V and vdd + 0.37 V, the parked levels stay within 0.12 V
+of the enabled ones, and 30 mismatch samples at ss, 85 C keep the input within vdd + 0.39
+V. The `stress` bench saves every node of the top level, the follower and the bias through
+the pulse, and its rows (the two above) hold every one of them within a diode drop (0.7 V)
+of the rails at the five corners and at sf and fs, 1.98 V, 0 and 85 C. The follower's n
+gate `gn` sets the highest node. A pass device on its coupling capacitor stops following
+the LNA output a threshold below vdd, which holds `gn` at most 0.61 V above the supply.
+`doc/crossings.md` has every block's shortest bench at the eleven crossings of supply,
+temperature, process and passives, and `stress` at every process at 1.62 and 1.98 V and 0
+and 85 C (`make crossings`, extracted core). Every row holds there except `power`, which
+the specification sets at tt only and which reads 14.3 to 15.6 mW at 1.98 V on ff and fs.
+The drawn core passes DRC, LVS and extraction in `signoff run signoff/etaclamp_core.toml`,
+and all four planted faults (two in circuits, one in the layout, one in the logic) are
+caught.
 
 Both sign-off runs end in SIGNOFF PASS. The power-down current and the output impedance
 miss their stretch rows. Two items stay open in `signoff/pending`, which CI prints:
@@ -130,7 +138,7 @@ The tests alone are `python3 -m pytest -q tests`. Other targets:
 | `make noise-budget` | the noise at the load by source, `doc/noise_budget.md` |
 | `make area` | the macro's estimated area, `doc/area_estimate.txt` |
 | `make sweep-diode` | gain and SNR against the pulser diode capacitance, `doc/sweep_diode.txt` |
-| `make crossings` | the shortest bench of every block at the eleven crossings of supply, temperature, process and passives, `doc/crossings.md` |
+| `make crossings` | the shortest bench of every block at the eleven crossings of supply, temperature, process and passives, and `stress` at every process at 1.62 and 1.98 V and 0 and 85 C, `doc/crossings.md` |
 
 CI runs `.ci/run`, which installs the Python packages, runs the tests, builds everything
 and runs the sign-off on both configurations.

@@ -47,7 +47,7 @@ limiter's two replica rests. The sequence from enable to a settled gain is:
 | `en` rises | `en_i` and `en_n` switch the bias, LNA and follower on | under 3 ns (logic timing budget) |
 | Bias starts | the start-up branch kicks the reference, which turns itself off | |
 | `ready` rises | `ready_b` rises once the reference passes half its current, and `ready = en & ready_b` | 43 ns (ff) to 87 ns (ss) |
-| Gain settled | the 40 MHz gain is within 1 dB of its final value | 125 ns (ff) to 250 ns (sf) |
+| Gain settled | the 40 MHz gain is within 1 dB of its final value | 125 ns (ff) to 256 ns (fs) |
 | `en` falls | `ready` falls with `en`, every block parks | |
 
 The times are from the `wake` bench (extracted core), which enables the macro at 200 ns with
@@ -62,7 +62,7 @@ earlier is still clamped, but the echo gain is then that of a waking amplifier.
 |---|---|
 | `etaclamp_lna` | low-Vt inverter (NMOS 120/0.5 um, PMOS 180/0.5 um) between standard-Vt header and footer switches, with parking switches on the inverter sources while disabled, `Rf` 130 kohm of `res_high_po`, `Cf` 53 fF of MIM plus the inverter `Cgd`, and a keeper that parks the output at the trip point while disabled |
 | `etaclamp_limiter` | source-follower clamps (NMOS 300/0.15 um in 5 um fingers from `vdd`, PMOS 1000/0.15 um to `vss`) whose drains reach the rails through 15 to 20 ohm of poly, their gates resting on replica diodes decoupled by 5 pF, and two low-Vt restore followers gated by the LNA output with 2.1 kohm of poly in series |
-| `etaclamp_follower` | low-Vt NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series |
+| `etaclamp_follower` | low-Vt NMOS and PMOS followers with bodies on their sources, AC coupled from the LNA output, biased from a replica stack, with 21 ohm of poly in series, and a low-Vt NMOS pass device with its gate on `vdd` ahead of the NMOS gate's coupling capacitor |
 | `etaclamp_bias` | beta-multiplier reference of 10 uA with start-up, power-down switches and a `ready_b` detector |
 | `etaclamp_ctrl` | `en_i = en`, `en_n = !en`, `ready = en & ready_b`, in `sky130_fd_sc_hd` cells (`buf_8`, `inv_16`, `and2_0`) |
 
@@ -133,51 +133,56 @@ over mismatch samples or over the ranges of supply and temperature give their wo
 and where it was found. The table is written by `make datasheet` from the run's
 `values.csv`, and its last column says what was simulated. The rows whose figure is a
 "stretch" gate nothing and are printed only. The limits are those of the specification,
-apart from the project's own rows on the limiter (from `recovery_range` on).
+apart from the project's own rows on the limiter and on the macro's nodes during the pulse
+(from `recovery_range` on).
 
 <!-- rows: written by doc/datasheet_tables.py -->
 | Row | Limit | tt | ss | ff | sf | fs | Worst elsewhere | Source |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 0 dB | 4.868 | 4.989 | 3.852 | 3.92 | 3.768 |  | extracted |
-| flatness | at most 3 dB | 0.2762 | 0.4371 | 0.3814 | 0.3812 | 0.5334 |  | extracted |
-| gain_mismatch | at least 0 dB |  |  |  |  |  | 4.696 (sf temp=0 vdd=1.62 sample 78, 300 runs) | extracted |
-| flatness_mismatch | at most 3 dB |  |  |  |  |  | 0.4448 (fs temp=0 vdd=1.62 sample 72, 300 runs) | extracted |
-| clamp_low | at least -0.5 V | -0.3029 | -0.332 | -0.2601 | -0.3914 | -0.316 |  | extracted |
-| clamp_high | at most 0.5 V | 0.3139 | 0.3557 | 0.2627 | 0.355 | 0.3584 |  | extracted |
-| recovery | at most 1 dB | 0.1102 | 0.1897 | 0.0862 | 0.1684 | 0.2589 |  | extracted |
-| snr | at least 18 dB | 26.39 | 25.84 | 25.72 | 24.43 | 24.53 |  | extracted |
-| wake | at most 1000 ns | 137.5 | 218.8 | 125 | 250 | 237.5 |  | extracted |
+| gain | at least 0 dB | 4.846 | 4.948 | 3.833 | 3.887 | 3.656 |  | extracted |
+| flatness | at most 3 dB | 0.2661 | 0.5172 | 0.3753 | 0.4465 | 0.5177 |  | extracted |
+| gain_mismatch | at least 0 dB |  |  |  |  |  | 4.686 (sf temp=0 vdd=1.62 sample 100, 300 runs) | extracted |
+| flatness_mismatch | at most 3 dB |  |  |  |  |  | 0.5245 (ss temp=0 vdd=1.62 sample 40, 300 runs) | extracted |
+| clamp_low | at least -0.5 V | -0.2899 | -0.3334 | -0.2711 | -0.3809 | -0.3158 |  | extracted |
+| clamp_high | at most 0.5 V | 0.3139 | 0.357 | 0.2629 | 0.3547 | 0.3586 |  | extracted |
+| recovery | at most 1 dB | 0.1067 | 0.1814 | 0.0881 | 0.166 | 0.3053 |  | extracted |
+| snr | at least 18 dB | 26.39 | 25.86 | 25.7 | 24.44 | 24.44 |  | extracted |
+| wake | at most 1000 ns | 137.5 | 218.8 | 125 | 250 | 256.2 |  | extracted |
 | power | at most 14 mW | 9.045 |  |  |  |  |  | extracted |
 | powerdown_current (stretch) | at most 1 uA |  |  |  |  |  | 17.29 (ff temp=85, 5 runs) | extracted |
-| zout_low (stretch) | at least 45 ohm | 46.46 | 53.4 | 40.74 | 55 | 43.22 |  | extracted |
-| zout_high (stretch) | at most 55 ohm | 47.68 | 56.21 | 41.5 | 57.54 | 44.77 |  | extracted |
-| function_tt | at least 0 dB | 4.729 |  |  |  |  |  | extracted |
-| function | at least 0 dB | 4.729 | 4.767 | 3.735 | 3.723 | 3.465 |  | extracted |
-| lna_stability | at least 45 deg | 116.8 | 122.2 | 111.1 | 119.6 | 109.4 |  | extracted |
-| limiter_stability | at least 45 deg | 69.88 | 59.76 | 78.07 | 66.12 | 67.46 |  | extracted |
+| zout_low (stretch) | at least 45 ohm | 46.44 | 53.4 | 40.72 | 55 | 43.12 |  | extracted |
+| zout_high (stretch) | at most 55 ohm | 47.78 | 56.46 | 41.55 | 57.75 | 44.98 |  | extracted |
+| function_tt | at least 0 dB | 4.709 |  |  |  |  |  | extracted |
+| function | at least 0 dB | 4.709 | 4.731 | 3.713 | 3.691 | 3.302 |  | extracted |
+| lna_stability | at least 45 deg | 116.6 | 121.8 | 111 | 119.4 | 109.2 |  | extracted |
+| limiter_stability | at least 45 deg | 67.99 | 58.03 | 76.32 | 64.39 | 65.54 |  | extracted |
 | startup | at least 0.95 | 1 | 1 | 1 | 1 | 1 |  | schematic |
-| model_gain | at most 0.5 dB | 0.0004 | 0.0216 | 0.0073 | 0.0134 | 0.0138 |  | model against extracted |
+| model_gain | at most 0.5 dB | 0.0025 | 0.0272 | 0.007 | 0.0187 | 0.0254 |  | model against extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  |  | RTL and netlist, Icarus |
 | logic_route | at most 0 | 0 |  |  |  |  |  | OpenROAD, routed |
 | logic_slack_slow | at least 0 ns | 0.327 |  |  |  |  |  | OpenROAD, routed |
 | logic_slack_fast | at least 0 ns | 0.514 |  |  |  |  |  | OpenROAD, routed |
-| recovery_range | at most 1 dB |  |  |  |  |  | 0.2969 (sf temp=0 vdd=1.98, 8 runs) | extracted |
-| clamp_low_range | at least -0.5 V |  |  |  |  |  | -0.3914 (sf temp=85 vdd=1.62, 8 runs) | extracted |
-| clamp_high_range | at most 0.5 V |  |  |  |  |  | 0.3584 (fs temp=85 vdd=1.62, 8 runs) | extracted |
+| recovery_range | at most 1 dB |  |  |  |  |  | 0.3053 (fs temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_low_range | at least -0.5 V |  |  |  |  |  | -0.3809 (sf temp=85 vdd=1.62, 8 runs) | extracted |
+| clamp_high_range | at most 0.5 V |  |  |  |  |  | 0.3586 (fs temp=85 vdd=1.62, 8 runs) | extracted |
 | clamp_n_released | at most 2 uA | 0 | 0 | 0 | 0.0001 | 0 |  | schematic |
 | clamp_p_released | at most 2 uA | 0 | 0 | 0.0002 | 0.0001 | 0.0074 |  | schematic |
-| clamp_n_vds | at most 1.95 V | 1.708 | 1.543 | 1.877 | 1.582 | 1.523 |  | schematic |
-| clamp_p_vds | at most 1.95 V | 1.709 | 1.57 | 1.776 | 1.522 | 1.556 |  | schematic |
-| clamp_n_vds_range | at most 1.95 V |  |  |  |  |  | 1.925 (sf temp=85 vdd=1.98, 8 runs) | schematic |
+| clamp_n_vds | at most 1.95 V | 1.713 | 1.543 | 1.875 | 1.582 | 1.522 |  | schematic |
+| clamp_p_vds | at most 1.95 V | 1.708 | 1.589 | 1.77 | 1.525 | 1.554 |  | schematic |
+| clamp_n_vds_range | at most 1.95 V |  |  |  |  |  | 1.915 (sf temp=85 vdd=1.98, 8 runs) | schematic |
 | clamp_p_vds_range | at most 1.95 V |  |  |  |  |  | 1.876 (fs temp=0 vdd=1.98, 8 runs) | schematic |
-| clamp_high_mismatch | at most 0.5 V |  |  |  |  |  | 0.3931 (ss temp=85 vdd=1.62 sample 22, 30 runs) | extracted |
-| recovery_mismatch | at most 1 dB |  |  |  |  |  | 0.1289 (ss temp=85 vdd=1.62 sample 28, 30 runs) | extracted |
-| clamp_low_disabled | at least -0.5 V | -0.3231 | -0.3472 | -0.2946 | -0.4072 | -0.3295 |  | extracted |
-| clamp_high_disabled | at most 0.5 V | 0.3246 | 0.3728 | 0.2653 | 0.3584 | 0.3649 |  | extracted |
-| parked_levels | at most 0.2 V | 0.0495 | 0.02283 | 0.04768 | 0.03906 | 0.124 |  | extracted |
-| frame_clamp_low | at least -0.5 V | -0.3131 | -0.3204 | -0.2643 | -0.3807 | -0.3054 |  | extracted |
-| frame_clamp_high | at most 0.5 V | 0.3139 | 0.3556 | 0.2627 | 0.3549 | 0.3584 |  | extracted |
+| clamp_high_mismatch | at most 0.5 V |  |  |  |  |  | 0.3929 (ss temp=85 vdd=1.62 sample 22, 30 runs) | extracted |
+| recovery_mismatch | at most 1 dB |  |  |  |  |  | 0.1226 (ss temp=85 vdd=1.62 sample 28, 30 runs) | extracted |
+| clamp_low_disabled | at least -0.5 V | -0.3232 | -0.3472 | -0.2947 | -0.4073 | -0.3299 |  | extracted |
+| clamp_high_disabled | at most 0.5 V | 0.3244 | 0.3726 | 0.2654 | 0.3576 | 0.3647 |  | extracted |
+| parked_levels | at most 0.2 V | 0.04949 | 0.02283 | 0.04767 | 0.03905 | 0.124 |  | extracted |
+| frame_clamp_low | at least -0.5 V | -0.2902 | -0.3275 | -0.2658 | -0.3804 | -0.3052 |  | extracted |
+| frame_clamp_high | at most 0.5 V | 0.3139 | 0.3555 | 0.2626 | 0.3549 | 0.3588 |  | extracted |
+| node_high | at most 0.7 V | 0.4152 | 0.357 | 0.5994 | 0.3876 | 0.3586 |  | extracted |
+| node_low | at least -0.7 V | -0.2899 | -0.4153 | -0.2711 | -0.3809 | -0.3158 |  | extracted |
+| node_high_range | at most 0.7 V |  |  |  |  |  | 0.6112 (sf temp=0 vdd=1.98, 4 runs) | extracted |
+| node_low_range | at least -0.7 V |  |  |  |  |  | -0.346 (sf temp=85 vdd=1.98, 4 runs) | extracted |
 <!-- end of rows -->
 
 A few figures need a word:
@@ -192,6 +197,12 @@ A few figures need a word:
   follower set conducting from 1 to 100 uA.
 - `model_gain` is the model's gain at 40 MHz against the transistor chain's at the same
   corner (see Model).
+- `node_high` and `node_low` are the highest node above the supply and the lowest node of
+  the top level, the follower and the bias while the pulse and its recovery last, in both
+  polarities (`stress`). The follower's NMOS gate `gn` rests at the supply and sets the
+  highest node at ff, sf and tt. A pass device on its coupling capacitor stops following
+  the LNA output about a threshold below `vdd`, so `gn` rises at most 0.61 V above the
+  supply (sf, 1.98 V, 0 C). The lowest node is the input or the PMOS gate `gp`.
 - The clamp levels (`clamp_low`, `clamp_high` and their project rows) come from an
   extraction with capacitance only, as every row of this run does. The core's own rows
   under Limiter hold the same levels on an extraction with wire resistance, which adds the
@@ -255,7 +266,7 @@ The SNR is the peak of the echo at the load over the rms noise at the load. The 
 load. The noise is the output noise density from `.noise`, integrated from 10 to 120 MHz.
 This is how Table II of "A 100-V Withstanding Analog-Front-End for High-Resolution
 Intravascular Ultrasound Imaging" (Chen, Fleischman, Majerus), Section IV, states its SNR
-for the same 1 mV echo. At tt, for example, 4.87 dB of gain gives a peak of 1.75 mV, and
+for the same 1 mV echo. At tt, for example, 4.85 dB of gain gives a peak of 1.75 mV, and
 against 84 uV rms of noise that is 26.4 dB.
 
 The noise at the load by source, in uV rms from 10 to 120 MHz (`make noise-budget`,
@@ -263,16 +274,16 @@ schematic core so that the LNA and limiter can be told apart):
 
 | Source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| LNA inverter and switches | 76.8 | 86.7 | 71.1 | 90.1 | 84.2 |
-| LNA feedback resistor | 33.4 | 31.4 | 33.5 | 30.9 | 32.7 |
-| Transducer, 30 kohm | 31.6 | 31.0 | 30.1 | 31.5 | 28.9 |
-| Follower | 13.6 | 11.3 | 17.8 | 12.4 | 17.9 |
-| Pulser resistor and diodes | 7.0 | 6.7 | 6.9 | 6.9 | 6.8 |
-| Load, 50 ohm | 4.6 | 4.8 | 4.7 | 5.5 | 4.9 |
-| Limiter | 6.0 | 5.3 | 10.7 | 5.2 | 18.3 |
+| LNA inverter and switches | 76.4 | 85.8 | 70.9 | 89.3 | 82.8 |
+| LNA feedback resistor | 33.4 | 31.3 | 33.4 | 30.8 | 32.4 |
+| Transducer, 30 kohm | 31.5 | 30.9 | 30.1 | 31.4 | 28.6 |
+| Follower | 14.7 | 12.8 | 18.9 | 13.8 | 23.0 |
+| Pulser resistor and diodes | 7.0 | 6.6 | 6.9 | 6.8 | 6.7 |
+| Load, 50 ohm | 4.7 | 4.8 | 4.7 | 5.6 | 4.9 |
+| Limiter | 6.0 | 5.2 | 10.6 | 5.2 | 18.1 |
 | Control logic | 2.3 | 1.7 | 2.6 | 2.6 | 3.7 |
 | Bias | 1.6 | 1.3 | 2.0 | 1.4 | 1.8 |
-| Total | 91.2 | 98.4 | 87.2 | 101.6 | 98.7 |
+| Total | 91.0 | 97.7 | 87.1 | 101.1 | 98.3 |
 
 The LNA's channel noise is about 70% of the noise power, and `Rf` and the transducer's
 30 kohm come next at about 12% each. The schematic core has more gain than the extracted
@@ -280,7 +291,7 @@ one, so its output noise at tt is about 8% higher than the `noise` bench reads o
 extracted core (91 against 84 uV rms), at much the same SNR.
 
 The model gives the SNR against echo amplitude (`make model-records`, model fitted at each
-corner). An SNR of 18 dB needs an echo of 381 uV at tt and 481 uV at sf, and the chain
+corner). An SNR of 18 dB needs an echo of 382 uV at tt and 481 uV at sf, and the chain
 compresses by 1 dB at 51 mV (fs) to over 100 mV.
 
 ![Model SNR against echo amplitude](plots/model_snr.png)

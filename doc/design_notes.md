@@ -296,6 +296,57 @@ rows `zout_low`, `zout_high`). Not fixed.
 **Wake.** A 4.4 pF sink on `vbn` made the follower take over 500 ns to wake. A stronger
 start-up kick and a 40 ns gate coupling time constant bring it under 250 ns.
 
+**Coupled n gate above the supply in the pulse.** While the limiter holds the input past a
+rail, the LNA output swings from rail to rail in about 0.4 ns. `xc1` coupled 0.87 of that
+onto `gn`, which rests 10 mV below vdd, and nothing held `gn` from above, so it rose 0.75
+(fs) to 0.94 V (ff) above the supply at the five corners and 1.03 V at sf, 1.98 V, 0 C
+(`stress`, `signoff sim` at the five corners and the 1.98 V range, and the sweep of every
+process at 1.62 and 1.98 V and 0 and 85 C, in which `gn` set the highest node at all 20).
+The power-down switch `xsw2` then had up to 3.0 V across its oxide. The other nodes of the
+top level, follower and bias stayed within vdd + 0.38 V (the input) and -0.42 V (`gp`). We
+tried three fixes, each in scratch `signoff sim` runs of `stress` at sf and ss, 1.98 V, 0
+C, and of `ac`:
+
+1. A PMOS clamp from `gn` to vdd (`pfet_01v8_lvt`, L 0.35 um, gate, far end and well on
+   vdd). The LNA output rises at up to 4.6 V/ns, so about 3.7 mA has to leave `gn` through
+   the clamp. 10 um held `gn` to vdd + 0.95 V and 100 um to vdd + 0.76 V.
+2. 2 kohm of `res_high_po` in series with `xc1`, which cuts the clamp current to about 0.3
+   mA, with a smaller clamp. A low-Vt PMOS near zero gate drive leaks at 85 C: 40 um held
+   `gn` to vdd + 0.61 V, but at fs it lifted `gn` 9 mV above its rest and loaded it enough
+   to cost 0.65 dB of gain (1.1 dB with the series poly) and to raise the flatness to 1.0
+   to 1.1 dB. Standard-Vt clamps of 40 to 160 um at L 0.15 um held 0.63 to 0.69 V, and with
+   the series poly they cost 0.3 to 0.6 dB of gain at tt and fs. A DC sweep of the two
+   devices shows why: at 0.6 V of gate drive and 0 C (sf) the low-Vt PMOS carries 46 uA per
+   10 um and the standard one 5.8 uA, while at zero drive and 85 C they conduct about 8.5
+   uS (fs) and 0.05 uS (ff) per 10 um.
+3. An NMOS pass device `xpass` between the LNA output and `xc1`, with its gate on vdd
+   (landed). At rest it is 0.2 to 0.9 kohm in series with 0.8 pF. In the pulse it stops
+   following once `fin` is a threshold below vdd (about 1.3 V at 1.98 V), so it limits what
+   reaches `gn` instead of taking charge from `xc1`. At W 4 um and L 0.15 um it held 0.54 V
+   but cost 0.63 dB of gain at fs, where it sits less than 0.1 V above its threshold. At W
+   20 um and L 0.15 um it cost 0.11 dB at fs, but `gn` reached 0.69 V at ff, 1.98 V, 0 C.
+   W 20 um at L 0.3 um was the balance. With `fin` on the two outer drain strips the fast edge
+   pushed `fin` 0.2 V past its cut-off level and `gn` read 0.66 V at fs, 1.98 V, 0 C,
+   against 0.61 V with `fin` on the shared strip.
+
+With `xpass` the highest node is 0.36 V above the supply (fs, the input) to 0.60 V (ff,
+`gn`) at the five corners and 0.61 V at sf, 1.98 V, 0 C (`gn`), and the lowest is `gp` at
+-0.42 V (ss) (CI sign-off run, extracted core with the schematic follower). Over the 20
+crossings of process, supply and temperature the highest node is at most 0.61 V above the
+supply (`make crossings`). Gain fell by 0.02 dB at tt and 0.11 dB at fs, the echo error at
+fs rose from 0.26 to 0.31 dB and the wake at fs from 238 to 256 ns.
+
+While `xpass` is cut off, `xr1` keeps pulling `gn` towards its rest, so `gn` leaves the
+path that the unmended follower gives it and comes back once the LNA output falls below the
+cut-off level. We compared both followers at every process at 1.62 and 1.98 V and 0 and 85
+C (the stress sweeps of `make crossings` before and after the change). With the pulse's
+positive half first, `gn` and `gp` are back within 1 mV of the unmended path 120 to 270 ns
+after the pulse starts. With the negative half first the LNA output returns to its rest
+from above, through the cut-off level, and the gates are back 250 to 510 ns after the pulse
+at 1.98 V and 340 to 620 ns at 1.62 V, where the cut-off is near 1.0 V. The longest are at
+ss and fs, 1.62 V, 0 C, where `gn` is still 1.1 mV and `gp` 1.4 mV off when the echo
+starts. There the echo error rose from 0.13 to 0.25 dB (fs, 1.62 V, 0 C, `make crossings`).
+
 ## Bias
 
 **Ready from the wrong side.** The first ready detector watched the PMOS side, which the

@@ -6,10 +6,10 @@ The SNR is the SNR of the specification: the echo's peak at the load over the rm
 
 | Corner (model) | Gain at 40 MHz (dB) | Noise at the load (uV rms) | EMF-referred noise at 40 MHz (nV/rtHz) | SNR at 1 mV (dB) | Echo for 18 dB (uV) | 1 dB compression (mV) | SNR at 100 mV (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.87 | 84.1 | 4.55 | 26.4 | 381 | over 100 | 65.8 |
-| ss | 5.01 | 91.5 | 4.96 | 25.8 | 408 | over 100 | 65.5 |
-| ff | 3.84 | 80.7 | 4.88 | 25.7 | 412 | 86 | 64.5 |
-| sf | 3.93 | 95.2 | 5.81 | 24.4 | 481 | over 100 | 63.8 |
-| fs | 3.75 | 91.8 | 5.71 | 24.5 | 474 | 51 | 62.5 |
+| tt | 4.85 | 84.0 | 4.56 | 26.4 | 382 | over 100 | 65.8 |
+| ss | 4.98 | 91.0 | 4.97 | 25.8 | 408 | over 100 | 65.5 |
+| ff | 3.83 | 80.7 | 4.89 | 25.7 | 413 | 86 | 64.5 |
+| sf | 3.91 | 94.8 | 5.83 | 24.4 | 481 | over 100 | 63.8 |
+| fs | 3.63 | 91.7 | 5.80 | 24.4 | 480 | 51 | 62.4 |
 
 ![Model SNR against echo amplitude](plots/model_snr.png)

@@ -8,13 +8,13 @@ total. Schematic figures.
 
 | Source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| LNA inverter and switches | 76.8 | 86.7 | 71.1 | 90.1 | 84.2 |
-| LNA feedback resistor | 33.4 | 31.4 | 33.5 | 30.9 | 32.7 |
-| Transducer, 30 kohm | 31.6 | 31.0 | 30.1 | 31.5 | 28.9 |
-| Follower | 13.6 | 11.3 | 17.8 | 12.4 | 17.9 |
-| Pulser resistor and diodes | 7.0 | 6.7 | 6.9 | 6.9 | 6.8 |
-| Load, 50 ohm | 4.6 | 4.8 | 4.7 | 5.5 | 4.9 |
-| Limiter | 6.0 | 5.3 | 10.7 | 5.2 | 18.3 |
+| LNA inverter and switches | 76.4 | 85.8 | 70.9 | 89.3 | 82.8 |
+| LNA feedback resistor | 33.4 | 31.3 | 33.4 | 30.8 | 32.4 |
+| Transducer, 30 kohm | 31.5 | 30.9 | 30.1 | 31.4 | 28.6 |
+| Follower | 14.7 | 12.8 | 18.9 | 13.8 | 23.0 |
+| Pulser resistor and diodes | 7.0 | 6.6 | 6.9 | 6.8 | 6.7 |
+| Load, 50 ohm | 4.7 | 4.8 | 4.7 | 5.6 | 4.9 |
+| Limiter | 6.0 | 5.2 | 10.6 | 5.2 | 18.1 |
 | Control logic | 2.3 | 1.7 | 2.6 | 2.6 | 3.7 |
 | Bias | 1.6 | 1.3 | 2.0 | 1.4 | 1.8 |
-| Total | 91.2 | 98.4 | 87.2 | 101.6 | 98.7 |
+| Total | 91.0 | 97.7 | 87.1 | 101.1 | 98.3 |
