@@ -509,7 +509,7 @@ def test_excursion_needs_its_stem(tmp_path):
 
 @pytest.mark.parametrize("case, run", [("stress forward", "pulse down"), ("stress reversed", "pulse up")])
 def test_stress_highest_and_lowest_node(runs, case, run):
-    returncode, stdout, _ = runs[case]
+    _, stdout, _ = runs[case]
     result = figures(runs[case])
     assert set(result) == {"node_over_v", "node_min_v", "gate_offset_600ns_mv"}
     assert result["node_over_v"] == pytest.approx(2.62 - STRESS_VDD, abs=2e-4)
